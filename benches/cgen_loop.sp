@@ -1,0 +1,45 @@
+* cgen_loop: phase margin of the current generator's two feedback loops
+*
+* Whole cgen biased by nbias, outputs held at VREF as the loops hold them.
+* Both loops compare a node with a reference through matched level-shift
+* followers at unity feedback, so the loop gain follows from the closed-loop
+* response H of the regulated node to its reference: L = H / (1 - H).
+*  1. Drain-voltage regulation (OTA, pass device, stack): AC on the VREF
+*     source; H = v(VN) / v(VREF pin).
+*  2. Follower-bias servo (servo OTA, PB, replica follower): AC current into
+*     G1 (MB1's gate, the servo's reference); H = v(VR) / v(G1).
+* The post script reads both sweeps and prints pm_deg once for each loop.
+.include ../cells/nbias.spice
+.include ../cells/cgen.spice
+.param vdd=1.8
+
+Vdd vdd 0 {vdd}
+Ven en0 0 {vdd}
+Ren en0 en 1k
+Vref vref0 0 dc 0.128 ac 1
+Rref vref0 vref 10k
+Cref vref 0 1p
+V1o i1o 0 0.128
+V2o i2o 0 0.128
+XLF1 ibf1 ibf1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLF2 ibf2 ibf2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xb vdd 0 en ir ibc ibf1 ibf2 nbias
+Xc vdd 0 vref en ir ibc i1o i2o cgen
+* AC test current into G1 for the servo loop (zero in the first sweep).
+Ig 0 xc.g1 dc 0 ac 0
+
+.control
+set wr_singlescale
+option numdgt=10
+ac dec 40 0.1 1meg
+let hr = v(xc.vn) / v(vref)
+let lr = hr / (1 - hr)
+wrdata cgen_loop_reg.dat real(lr) imag(lr)
+alter Vref ac=0
+alter Ig ac=1n
+ac dec 40 0.1 1meg
+let hs = v(xc.vr) / v(xc.g1)
+let ls = hs / (1 - hs)
+wrdata cgen_loop_servo.dat real(ls) imag(ls)
+.endc
+.end

@@ -1,0 +1,138 @@
+* convert: one whole conversion on transistors, N = 64 (WIN = 6)
+*
+* The analog core (nbias, cgen, two cfc loops) as transistors; the logic
+* celsius_logic as RTL in XSPICE d_cosim (Icarus), between adc and dac
+* bridges; CK1 and CK2 also loaded by the kit's transistor netlists of the
+* standard cells that take them in the synthesised logic (review R7).
+* VREF through 10 kohm with 1 pF at the pin; CLK, EN, START, RST_N, WIN and
+* TEST through 1 kohm with 1 ns edges. EN rises at 20 us with START already
+* high, so the conversion begins when the logic's lock delay (66 CLK
+* periods, 2.01 ms) ends. TEST is high: TCLK1 and TCLK2 follow CK1 and CK2
+* for the tester's own count, without stopping the normal count.
+*
+* The run writes convert.dat (CK1, CK2, TCLK1, TCLK2, BUSY, DONE, the two
+* sensing currents I(MB1) and I(MA1), the supply and VREF currents) and
+* convert_code.txt (CODE as read at the end); the post script
+* (celsius.convert) prints lock_ms, code_error, tester_diff and power_nw,
+* and f1_hz, f2_hz, i2_i1 and the parts of the power as information.
+*
+* Needs build/celsius_cosim.vvp (make cosim).
+.include ../cells/nbias.spice
+.include ../cells/cgen.spice
+.include ../cells/famp.spice
+.include ../cells/scr.spice
+.include ../cells/vco.spice
+.include ../cells/cfc.spice
+.include ../cells/celsius.spice
+.param vdd=1.8
+.param fclk=32.768k
+.param tr=1n
+.param ten=20u
+
+Vdd vdd 0 {vdd}
+Vref vref0 0 0.128
+Rref vref0 vref 10k
+Cref vref 0 1p
+
+* ---- controls, each through 1 kohm
+Vclk sclk 0 pulse(0 {vdd} 1u {tr} {tr} {0.5/fclk-tr} {1/fclk})
+Rclk sclk clk 1k
+Vrst srst 0 pwl(0 0 5u 0 {5u+tr} {vdd})
+Rrst srst rst_n 1k
+Ven sen 0 pwl(0 0 {ten} 0 {ten+tr} {vdd})
+Ren sen en 1k
+Vst sst 0 pwl(0 0 10u 0 {10u+tr} {vdd})
+Rst sst start 1k
+Vw3 sw3 0 0
+Rw3 sw3 win3 1k
+Vw2 sw2 0 {vdd}
+Rw2 sw2 win2 1k
+Vw1 sw1 0 {vdd}
+Rw1 sw1 win1 1k
+Vw0 sw0 0 0
+Rw0 sw0 win0 1k
+Vtest stest 0 {vdd}
+Rtest stest test 1k
+
+* ---- the IP's analog core
+Xip vdd 0 vref en ck1 ck2 celsius
+
+* ---- transistor loads on CK1 and CK2: the cells that take them in the
+* synthesised logic (per clock two dfrtp_1 CLK, one dlxtn_1 GATE_N, two
+* and2_0 A; CK2 also one and3_1 A), on the IP's supply.
+Xl1a ck1 vss vdd vss vss vdd vdd ql1a sky130_fd_sc_hd__dfrtp_1
+Xl1b ck1 ql1a vdd vss vss vdd vdd ql1b sky130_fd_sc_hd__dfrtp_1
+Xl1c vdd ck1 vss vss vdd vdd ql1c sky130_fd_sc_hd__dlxtn_1
+Xl1d ck1 vdd vss vss vdd vdd gl1 sky130_fd_sc_hd__and2_0
+Xl1e ck1 vss vss vss vdd vdd tl1 sky130_fd_sc_hd__and2_0
+Xl2a ck2 vss vdd vss vss vdd vdd ql2a sky130_fd_sc_hd__dfrtp_1
+Xl2b ck2 ql2a vdd vss vss vdd vdd ql2b sky130_fd_sc_hd__dfrtp_1
+Xl2c vdd ck2 vss vss vdd vdd ql2c sky130_fd_sc_hd__dlxtn_1
+Xl2d ck2 vdd vss vss vdd vdd gl2 sky130_fd_sc_hd__and2_0
+Xl2e ck2 vss vss vss vdd vdd tl2 sky130_fd_sc_hd__and2_0
+Xl2f ck2 vdd vdd vss vss vdd vdd gl2c sky130_fd_sc_hd__and3_1
+Vss vss 0 0
+* each load cell's output drives about one input (2 fF) and its wire (1 fF)
+Cl1a ql1a 0 3f
+Cl1b ql1b 0 3f
+Cl1c ql1c 0 3f
+Cl1d gl1 0 3f
+Cl1e tl1 0 3f
+Cl2a ql2a 0 3f
+Cl2b ql2b 0 3f
+Cl2c ql2c 0 3f
+Cl2d gl2 0 3f
+Cl2e tl2 0 3f
+Cl2f gl2c 0 3f
+
+* ---- the logic: bridges and d_cosim
+Aadc [clk rst_n en start win3 win2 win1 win0 test ck1 ck2]
++ [dclk drst den dstart dw3 dw2 dw1 dw0 dtest dck1 dck2] abridge
+* One threshold at VDD/2: with two, an edge passes through an unknown state
+* that the Verilog side counts as two edges.
+.model abridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+Acos [dclk drst den dstart dw3 dw2 dw1 dw0 dtest dck1 dck2]
++ [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++  ddone derr dbusy dtclk1 dtclk2] celsius_dig
+.model celsius_dig d_cosim simulation="ivlng" delay=1n
++ sim_args=["$ROOT/build/celsius_cosim.vvp"]
+Adac [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++  ddone derr dbusy dtclk1 dtclk2]
++ [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done err busy tclk1 tclk2] dbridge
+.model dbridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+Cdone done 0 10f
+Cerr err 0 10f
+Cbusy busy 0 10f
+Ctclk1 tclk1 0 10f
+Ctclk2 tclk2 0 10f
+
+.control
+save ck1 ck2 tclk1 tclk2 busy done err c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+save vdd#branch vref#branch
+save @m.xip.xgen.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xip.xgen.xma1.msky130_fd_pr__nfet_01v8[id]
+tran 0.5u 7.5m 0 1u
+let last = length(time) - 1
+let code = 0
+let code = code + 32768*(c15[last] gt 0.9) + 16384*(c14[last] gt 0.9)
+let code = code + 8192*(c13[last] gt 0.9) + 4096*(c12[last] gt 0.9)
+let code = code + 2048*(c11[last] gt 0.9) + 1024*(c10[last] gt 0.9)
+let code = code + 512*(c9[last] gt 0.9) + 256*(c8[last] gt 0.9)
+let code = code + 128*(c7[last] gt 0.9) + 64*(c6[last] gt 0.9)
+let code = code + 32*(c5[last] gt 0.9) + 16*(c4[last] gt 0.9)
+let code = code + 8*(c3[last] gt 0.9) + 4*(c2[last] gt 0.9)
+let code = code + 2*(c1[last] gt 0.9) + (c0[last] gt 0.9)
+let done_end = done[last] gt 0.9
+let err_end = err[last] gt 0.9
+echo "code = $&code"
+echo "done_end = $&done_end"
+echo "err_end = $&err_end"
+let imb1 = @m.xip.xgen.xmb1.msky130_fd_pr__nfet_01v8[id]
+let ima1 = @m.xip.xgen.xma1.msky130_fd_pr__nfet_01v8[id]
+let idd = -vdd#branch
+let iref = -vref#branch
+set wr_singlescale
+option numdgt=10
+wrdata convert.dat ck1 ck2 tclk1 tclk2 busy done imb1 ima1 idd iref
+echo "$&code $&done_end $&err_end" > convert_code.txt
+.endc
+.end

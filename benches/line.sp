@@ -1,0 +1,93 @@
+* line: line sensitivity of the calibrated temperature, 1.62 V against 1.98 V
+*
+* A. The whole analog core (celsius: nbias, cgen, two cfc loops) on
+*    transistors, run twice in one deck: the supply at 1.62 V, then at
+*    1.98 V (alterparam and reset: a fresh start from EN low each time). EN
+*    rises at 20 us through 1 kohm with a 1 ns edge and follows the supply;
+*    VREF is 128 mV through 10 kohm with 1 pF at the pin. CK1 and CK2 carry
+*    the logic's clock inputs as an estimated 15 fF each (six standard-cell
+*    inputs and their wire). Each run writes its CK1 and CK2 record.
+* B. The calibration slope: a separate nbias + cgen at the corner's supply,
+*    I1OUT and I2OUT held at VREF by voltage sources (the level the loops
+*    hold them at), operating points at 10 C and 60 C, taken after the
+*    transients so that these run at the corner's temperature.
+*
+* Files in the run folder: line_lo.dat and line_hi.dat (time ck1 ck2) and
+* line_values.txt (vdd_lo, vdd_hi, ten, ratio_10c, ratio_60c). The post
+* script (celsius.line) finds f1 and f2 over the last millisecond of each
+* run, checks that both loops locked before it, and prints
+* sensitivity_c_per_v, and for information f1, f2, f2/f1 and the lock time
+* at each supply.
+.include ../cells/nbias.spice
+.include ../cells/cgen.spice
+.include ../cells/famp.spice
+.include ../cells/scr.spice
+.include ../cells/vco.spice
+.include ../cells/cfc.spice
+.include ../cells/celsius.spice
+.param vdd=1.8
+* vsup: the supply of A under test; 0 while B is measured. bon: B's supply
+* on (1) or off (0). B is off during the transients: powered, it would add
+* ~60 % to their CPU time, unpowered ~12 %.
+.param vsup=1.62
+.param bon=0
+.param ten=20u
+
+* ---- A: the whole core on the supply under test
+Vsup vsup 0 {vsup}
+Ven sen 0 pwl(0 0 {ten} 0 {ten+1n} {vsup})
+Ren sen en 1k
+Vref vref0 0 0.128
+Rref vref0 vref 10k
+Cref vref 0 1p
+Xip vsup 0 vref en ck1 ck2 celsius
+Cck1 ck1 0 15f
+Cck2 ck2 0 15f
+
+* ---- B: nbias + cgen for the calibration slope, outputs held at VREF
+Vdds vdds 0 {bon*vdd}
+Rens vdds ens 1k
+Vrefs vrefs0 0 0.128
+Rrefs vrefs0 vrefs 10k
+Crefs vrefs 0 1p
+V1o i1o 0 0.128
+V2o i2o 0 0.128
+* the famp bias outputs loaded as the famps load them (PMOS diodes)
+XLF1 ibf1 ibf1 vdds vdds sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLF2 ibf2 ibf2 vdds vdds sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbs vdds 0 ens irs ibcs ibf1 ibf2 nbias
+Xcs vdds 0 vrefs ens irs ibcs i1o i2o cgen
+
+.control
+set wr_singlescale
+option numdgt=10
+* A at 1.62 V, then at 1.98 V
+save ck1 ck2
+tran 1u 2.6m 0 1u
+wrdata line_lo.dat ck1 ck2
+alterparam vsup=1.98
+reset
+save ck1 ck2
+tran 1u 2.6m 0 1u
+wrdata line_hi.dat ck1 ck2
+* B at 10 C and 60 C; the current that cgen sources into a pin flows into
+* the + node of its source
+alterparam vsup=0
+alterparam bon=1
+reset
+save v1o#branch v2o#branch
+echo "vdd_lo = 1.62" > line_values.txt
+echo "vdd_hi = 1.98" >> line_values.txt
+echo "ten = 20e-6" >> line_values.txt
+option temp=10
+op
+let r10 = v2o#branch / v1o#branch
+echo "ratio_10c = $&r10" >> line_values.txt
+echo "ratio_10c = $&r10"
+option temp=60
+op
+let r60 = v2o#branch / v1o#branch
+echo "ratio_60c = $&r60" >> line_values.txt
+echo "ratio_60c = $&r60"
+.endc
+.end

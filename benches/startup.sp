@@ -1,0 +1,46 @@
+* startup: current generator and its bias settling, from a supply ramp and from EN
+*
+* Two copies of nbias + cgen in one run:
+*  A. the supply ramps 0 -> vdd in 10 us with EN tied high (EN follows the
+*     supply through 1 kohm);
+*  B. the supply is up; EN rises at 0.1 ms (1 ns edge, through 1 kohm).
+* Outputs held at VREF as the loops hold them. The post script finds, for
+* each case, when I1OUT and I2OUT last leave a band of 0.1 % around their
+* final values and prints settle_ms twice (A, then B), counted from the
+* start of the ramp and from the EN edge.
+.include ../cells/nbias.spice
+.include ../cells/cgen.spice
+.param vdd=1.8
+
+Vref vref0 0 0.128
+Rref vref0 vref 10k
+Cref vref 0 1p
+XLFa ibf ibf vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFb ibfb ibfb vddb vddb sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* A: supply ramp with EN high.
+Vdda vdda 0 pwl(0 0 10u {vdd})
+Rena vdda ena 1k
+V1a i1a 0 0.128
+V2a i2a 0 0.128
+Xba vdda 0 ena ira ibca ibf ibf nbias
+Xca vdda 0 vref ena ira ibca i1a i2a cgen
+
+* B: EN rising with the supply up.
+Vddb vddb 0 {vdd}
+Venb enb0 0 pwl(0 0 100u 0 100.001u {vdd})
+Renb enb0 enb 1k
+V1b i1b 0 0.128
+V2b i2b 0 0.128
+Xbb vddb 0 enb irb ibcb ibfb ibfb nbias
+Xcb vddb 0 vref enb irb ibcb i1b i2b cgen
+
+.tran 0.5u 2.1m
+.control
+run
+set wr_singlescale
+option numdgt=10
+wrdata startup_a.dat i(V1a) i(V2a)
+wrdata startup_b.dat i(V1b) i(V2b)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Celsius-Ladder measurement code and model (product code, with tests under tests/)."""

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan (architecture rev. A) was reviewed before any design work by
+reviewers who had only the specification and the plan; rev. B carries the
+fixes. A second review of rev. B, also by reading alone, raised three more
+cases (S1..S3). This table keeps each failing case, its severity, the fix or
+the reason for none, and the bench and row of ``signoff/celsius.toml`` that
+covers it. "Bench" names a deck under ``benches/``; "row" a row of the
+locked limits. Whether a covering row is met today is in ``signoff/pending``
+and in the README's table of results, not here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - blocker
+     - An FLL at f1 = 2.7 kHz, sampled once a period, needs >= 15 periods
+       (5.6 ms) to settle with PM >= 60 deg, and slews from VC = VSS for
+       >= 4 ms: START at 2 ms opens on an unlocked f1; lock and code rows
+       fail at every corner.
+     - f1 ~20 kHz (>= 12 kHz everywhere) with C_SC ~1.25 pF; VC preset and
+       V_IN- held at VREF while EN is low; famp with a proportional path.
+     - bench convert: rows lock, code_tt, code; bench startup (from EN).
+   * - R2
+     - blocker
+     - The pass stage's gain is ~4 whatever I1, so with UGF <= 1 kHz the OTA
+       slews the pass gate at ~0.1 V/ms: 0.5 V from VDD takes ~4.5 ms.
+       Start-up (1 ms) and lock rows fail.
+     - Built as: C_C returns to the gate of a diode-connected replica of the
+       pass device, which steps from VDD to the working VSG at EN and
+       carries the pass gate with it; the stack is held at VSS while EN is
+       low. The timed preset and slew boost of rev. B were built first and
+       dropped (see the note on the start-up preset).
+     - bench startup: row startup (supply ramp and EN), every corner.
+   * - R3
+     - blocker
+     - pfet_01v8 followers put the stack in strong inversion; lvt followers
+       work at tt but move -90 mV at ss against +15 mV for nfet: I1 x7.8 at
+       ss.
+     - MB1 diode-connected at I_R sets VG; MA1 shares its gate; lvt
+       followers for levels 2..16 with a servoed common bias (a replica
+       follower with its gate at VSS reproduces G1).
+     - bench cgen_dc: rows vd1, cal_error at every corner; bench cgen_loop
+       prints the servo's phase margin under row cgen_stability.
+   * - R4
+     - serious
+     - 15 isolated p-wells leak into the stack nodes; MA1 carries the top
+       current plus 15 leaks, +0.5 to +1.6 C after calibration at low I1.
+     - The kit's pw2dn junctions in the schematic with the drawn well
+       area; 15 equal dummy wells on I1OUT; I1 ~3 nA.
+     - bench cgen_dc: row cal_error at ff_hot (70 C), schematic now,
+       extracted once the core is drawn.
+   * - R5
+     - serious
+     - VD1 sigma 0.38-0.48 mV from the lvt followers against 0.2 mV: 30
+       seeds inside +-1.0 mV fail with 87-99 % probability.
+     - Foot and servo sized large, upper levels moderate; budget 0.15 mV
+       judged at 0 C.
+     - bench cgen_dc: row vd1_mismatch (30 samples at each corner).
+   * - R6
+     - serious
+     - Identical rings lock at VCs 48 mV apart; a 40 dB famp then shifts
+       f2/f1 by 0.37 %, the whole code budget.
+     - Ring 2's starving devices 3.76x ring 1's; famp >= 55 dB.
+     - bench convert: rows code_tt, code; model row model_agreement.
+   * - R7
+     - serious
+     - A starved restorer's CK edge of 5-7 us puts the non-overlap gates and
+       the logic's clock cells into crowbar: hundreds of nW unseen by
+       power_nw while the logic is in d_cosim.
+     - Regenerative break-before-make VCO output stage; CK1 and CK2 loaded
+       by the kit's transistor cells that take them; logic power from its
+       toggles and the kit's Liberty added to power_nw.
+     - bench convert: row power (tt).
+   * - R8
+     - serious
+     - The logic had no EN: EN low mid-window stops the rings and a short
+       code comes out flagged valid; a one-CLK START strobe is caught by a
+       ck1 synchroniser ~8 % of the time.
+     - EN into the logic, lock delay in CLK periods, START as a level with a
+       handshake, time-out and ERR, abort on EN low.
+     - logic bench cases: EN drop, missing clock, START pulse, WIN out of
+       range (rows logic_bench, logic_checks).
+   * - R9
+     - serious
+     - Budgets disagreed (I1 range against f2 range; 2.08 counts > 2 at
+       70 C; an 81 ms convert run).
+     - I1 range narrowed by the servo (I2 = I_R); code budget 0.3 %
+       including any residual at START; f1 >= 12 kHz.
+     - bench convert at every corner; CPU time per bench in the README.
+   * - R10
+     - serious
+     - A phase margin from famp AC times VCO gain leaves out the V_IN- pole
+       and the half-period sampling delay: ~90 deg where the loop is barely
+       stable.
+     - The FLL's phase margin is computed on a sampled-data model with the
+       V_IN- node and the delay, from block figures at the corner.
+     - bench fll_loop: row fll_stability; the convert transient's lock.
+   * - S1
+     - serious
+     - What START held high does after DONE was undefined: read literally, a
+       second conversion starts at once and lowering START aborts it with
+       ERR; read the other way, software that holds START gets one stale
+       reading for ever. Neither reading was tested.
+     - One conversion per START high. DONE or ERR, and CODE, hold until
+       START falls, which clears them without an abort; a new conversion
+       needs START to rise again.
+     - logic bench cases: START held after DONE, START falling after DONE
+       (row logic_bench).
+   * - S2
+     - serious
+     - Row line_sensitivity has only a maximum: a ratio falling 0.5 % from
+       1.62 to 1.98 V prints -4.9 C/V and passes.
+     - sensitivity_c_per_v is the magnitude; its measurement code is tested
+       with a falling ratio.
+     - bench line: row line_sensitivity; tests/test_line.py.
+   * - S3
+     - serious
+     - cal_error taken on the core devices leaves the delivered currents
+       unchecked: an I2 copy 0.8 % low at 0 C only gives 2.6 C after
+       calibration while cal_error reads 0.3 C.
+     - cal_error_c is taken on I2OUT/I1OUT, each output held at VREF as its
+       loop holds it; I(MB1)/I(MA1) stays the reference of code_error.
+     - bench cgen_dc: row cal_error.
