@@ -106,6 +106,10 @@ Cbusy busy 0 10f
 Ctclk1 tclk1 0 10f
 Ctclk2 tclk2 0 10f
 
+* Gear integration: the trapezoidal rule rings in the current of a source
+* that holds a capacitive node after a step (an artefact of +-25 nA seen on
+* the output holders), which Gear damps.
+.option method=gear
 .control
 save ck1 ck2 tclk1 tclk2 busy done err c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 save vdd#branch vref#branch

@@ -3,7 +3,10 @@
 * ck1 and ck2 come from pulse sources through 1 kohm with 1 ns edges and are
 * also loaded by the kit's transistor netlists of the standard cells that
 * take them in the synthesised logic. Prints code, 64*f2/f1 and their
-* difference; exits non-zero when no conversion completed.
+* difference, and the power of those load cells over the conversion (busy
+* rising to done rising); exits non-zero when no conversion completed. The
+* run folder keeps the logic's toggle records, logic_toggles.txt (whole run)
+* and logic_toggles_window.txt (the conversion), for celsius.logic_power.
 *
 * Needs build/celsius_cosim.vvp (command at the top of rtl/celsius_cosim.sv).
 * signoff replaces $ROOT with the repository root. For a plain run, from a
@@ -55,22 +58,20 @@ vck2 sck2 0 pulse(0 {vdd} 3u {tr} {tr} {0.5/f2-tr} {1/f2})
 rck2 sck2 ck2 1k
 
 * ---- transistor loads on ck1 and ck2: the cells that take them after
-* synthesis (yosys synth, dfflibmap and abc to sky130_fd_sc_hd): per clock
-* two dfrtp_1 CLK (request synchroniser), one dlxtn_1 GATE_N (clock-gate
-* latch), two and2_0 A (clock gate, test output); ck2 also one and3_1 A
-* (the counter's gate, merged by abc). Inputs other than the clock are tied
+* synthesis (yosys synth, dfflibmap and abc to sky130_fd_sc_hd): on ck1 two
+* dfrtp_1 CLK (request synchroniser), on ck2 one (first stage of the gate
+* synchroniser); on each one dlxtn_1 GATE_N (clock-gate latch) and two
+* and2_0 A (clock gate, test output). Inputs other than the clock are tied
 * as in a conversion: gate enables high, test output enable low.
 xl1a ck1 vss vdl vss vss vdl vdl ql1a sky130_fd_sc_hd__dfrtp_1
 xl1b ck1 ql1a vdl vss vss vdl vdl ql1b sky130_fd_sc_hd__dfrtp_1
 xl1c vdl ck1 vss vss vdl vdl ql1c sky130_fd_sc_hd__dlxtn_1
 xl1d ck1 vdl vss vss vdl vdl gl1 sky130_fd_sc_hd__and2_0
 xl1e ck1 vss vss vss vdl vdl tl1 sky130_fd_sc_hd__and2_0
-xl2a ck2 vss vdl vss vss vdl vdl ql2a sky130_fd_sc_hd__dfrtp_1
-xl2b ck2 ql2a vdl vss vss vdl vdl ql2b sky130_fd_sc_hd__dfrtp_1
+xl2a ck2 vdl vdl vss vss vdl vdl ql2a sky130_fd_sc_hd__dfrtp_1
 xl2c vdl ck2 vss vss vdl vdl ql2c sky130_fd_sc_hd__dlxtn_1
 xl2d ck2 vdl vss vss vdl vdl gl2 sky130_fd_sc_hd__and2_0
 xl2e ck2 vss vss vss vdl vdl tl2 sky130_fd_sc_hd__and2_0
-xl2f ck2 vdl vdl vss vss vdl vdl gl2c sky130_fd_sc_hd__and3_1
 vss vss 0 0
 * each cell output drives about one input (2 fF) and its wire (1 fF)
 cl1a ql1a 0 3f
@@ -79,11 +80,9 @@ cl1c ql1c 0 3f
 cl1d gl1 0 3f
 cl1e tl1 0 3f
 cl2a ql2a 0 3f
-cl2b ql2b 0 3f
 cl2c ql2c 0 3f
 cl2d gl2 0 3f
 cl2e tl2 0 3f
-cl2f gl2c 0 3f
 
 * ---- bridges and the logic
 * one threshold at VDD/2 (two thresholds would pass an unknown state between
@@ -113,9 +112,10 @@ ctclk2 tclk2 0 10f
 
 .control
 save clk ck1 ck2 start busy done err tclk1 tclk2 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vdl#branch
-* lock 66 clk periods (2.0 ms) after en, 64 ck1 periods (3.2 ms), handshakes;
-* a 1 us step bound (edges are placed by breakpoints and the step control)
-tran 1u 6m
+* lock 66 clk periods (2.0 ms) after en, 64 ck1 periods (3.2 ms), handshakes
+* (up to 0.8 ms: the status group samples at clk/8); a 1 us step bound (edges
+* are placed by breakpoints and the step control)
+tran 1u 7m
 let last = length(time) - 1
 let code = 0
 let code = code + 32768*(c15[last] gt 0.9) + 16384*(c14[last] gt 0.9)
@@ -130,13 +130,17 @@ let done_end = done[last] gt 0.9
 let err_end = err[last] gt 0.9
 let expected = 64*75.3e3/20e3
 let code_error = code - expected
+print code expected code_error done_end err_end
+if done_end < 0.5
+  echo "ERROR: no conversion completed (is build/celsius_cosim.vvp built?)"
+  quit 1
+end
 * first busy rise: the conversion began at the end of the lock delay
 meas tran t_busy when v(busy)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
-* power of the clock-pin load cells over the window (transistor figure)
-meas tran i_load avg vdl#branch from=2.2m to=5.4m
+* power of the clock-pin load cells over the conversion (transistor figure)
+meas tran i_load avg vdl#branch from=$&t_busy to=$&t_done
 let load_nw = -i_load*1.8*1e9
-print code expected code_error done_end err_end
 echo "code = $&code"
 echo "expected = $&expected"
 echo "done = $&done_end"
@@ -144,11 +148,9 @@ echo "err = $&err_end"
 echo "code_error = $&code_error"
 let t_busy_ms = t_busy*1e3
 echo "t_busy_ms = $&t_busy_ms"
+let t_done_ms = t_done*1e3
+echo "t_done_ms = $&t_done_ms"
 echo "ck_load_cells_nw = $&load_nw"
-if done_end < 0.5
-  echo "ERROR: no conversion completed (is build/celsius_cosim.vvp built?)"
-  quit 1
-end
 if err_end > 0.5
   echo "ERROR: conversion ended with err"
   quit 1

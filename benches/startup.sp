@@ -35,6 +35,10 @@ V2b i2b 0 0.128
 Xbb vddb 0 enb irb ibcb ibfb ibfb nbias
 Xcb vddb 0 vref enb irb ibcb i1b i2b cgen
 
+* Gear integration: the trapezoidal rule rings in the current of a source
+* that holds a capacitive node after a step (an artefact of +-25 nA seen on
+* the output holders), which Gear damps.
+.option method=gear
 .tran 0.5u 2.1m
 .control
 run

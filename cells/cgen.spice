@@ -155,8 +155,19 @@ XS16 G16 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2
 XFR VSS VSS VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSR VR PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOS VDD VSS VR G1 PB IBC NB cgen_ota
-* PB off when disabled (EN low: gate at 0, pulls PB to VDD).
-XPUB PB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PB off while held (HOLDB low pulls PB to VDD).
+XPUB PB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PB preset at EN, as PG is (review R2): C_PB (MIM 22 x 22 um, ~1 pF) from PB
+* to PBR, the gate of a diode-connected follower-source unit run at 1 nA
+* (NB unit XPBN). Both sit at VDD while EN is low; at EN PBR falls to the
+* unit's VSG at 1 nA within microseconds and carries PB with it, so the
+* followers start at ~1 nA (the tt value) and the servo only trims PB by
+* the corner's share (up to ~0.1 V) instead of slewing it by ~0.8 V.
+* (Both held at VDD while held, see the hold below.)
+XPBD PBR PBR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPBN PBR NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUR PBR HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCPB PBR PB sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 *---------------------------------------------------------------------------
 * Regulation of VN: OTA with level-shifted inputs drives the pass gate PG.
@@ -170,48 +181,61 @@ XMPC I1OUT PG VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps
 * the replica diode, see start-up): dominant pole of the loop;
 * UGF ~ gm_ota * gm_p * R_N / C_C ~ 1.3 kHz, below the VN pole.
 XCC PREP PG sky130_fd_pr__cap_mim_m3_1 W=45 L=45
-* Pass gate off when disabled.
-XPUG PG EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Pass gate off while held (see the hold below).
+XPUG PG HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 *---------------------------------------------------------------------------
 * Start-up (review R2). C_C returns to PREP, the gate of a diode-connected
-* copy of the pass device (XPRD) run at ~I_R/4 by XNRP (MB1's gate, W/L 1/4
-* of MB1), instead of to VDD. While EN is low nothing runs and PG and PREP
-* both sit at VDD. At EN, PREP falls to the pass device's working VSG within
+* copy of the pass device (XPRD) run by XNRP from MB1's gate, instead of to
+* VDD. While held (below) nothing runs and PG and PREP both sit at VDD. At EN, PREP falls to the pass device's working VSG within
 * microseconds and C_C carries PG down with it, so the OTA starts near its
-* end point instead of slewing C_C from VDD at its 1 nA tail current. XPRD's
-* 1/gm (~12 Mohm) puts a zero at ~3 kHz, above the loop's crossover.
-XPRD PREP PREP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNRP PREP G1 VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-* PREP held at VDD while EN is low (as PG is), so that the step of PREP at EN
+* end point instead of slewing C_C from VDD at its tail current. The replica
+* is four pass-device widths at four times ~I_R/4 (~12 nA): the same VSG,
+* and a 1/gm of ~3 Mohm instead of ~12 Mohm, which moves the pole-zero pair
+* that C_C makes with it from ~3 kHz to ~13 kHz (bench startup at tt,
+* schematic: I1 within 0.1 % after 1.04 ms with one width, 0.80 ms with
+* four).
+XPRD PREP PREP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XNRP PREP G1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* PREP held at VDD while held (as PG is), so that the step of PREP at EN
 * is the pass device's whole VSG and C_C carries PG to within ~10 mV of its
 * working point.
-XPUP PREP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* EN-low hold: with nothing running, the deep n-well would leak the stack
-* nodes up to VDD and the followers, capped at VDD, would then hold the
-* upper devices off at EN. While EN is low, XHN pulls VN to VSS and XH2..XH16
-* pull every follower output high, so every stack device is on and the whole
-* stack sits at VSS. XHN is long and narrow: off, it leaks < 0.1 pA out of
-* VN (VGS = 0, VDS = 128 mV).
-XHN VN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH2 G2 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH3 G3 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH4 G4 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH5 G5 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH6 G6 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH7 G7 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH8 G8 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH9 G9 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH10 G10 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH11 G11 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH12 G12 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH13 G13 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH14 G14 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH15 G15 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH16 G16 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ENB = NOT EN.
-XIE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPUP PREP HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Hold (HOLD high, HOLDB low) while EN is low or the bias has not started:
+* with nothing running, the deep n-well would leak (or, during a supply
+* ramp, couple) the stack nodes up towards VDD, and the followers, capped at
+* VDD, would then hold the upper devices off. Held, XHN pulls VN to VSS and
+* XH2..XH16 pull every follower output high, so every stack device is on and
+* the whole stack sits at VSS; PG, PREP, PB and PBR sit at VDD. XHN is long
+* and narrow: off, it leaks < 0.1 pA out of VN (VGS = 0, VDS = 128 mV).
+XHN VN HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH2 G2 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH3 G3 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH4 G4 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH5 G5 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH6 G6 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH7 G7 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH8 G8 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH9 G9 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH10 G10 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH11 G11 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH12 G12 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH13 G13 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH14 G14 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH15 G15 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH16 G16 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Bias detector: BOK rises once nbias pulls IBC down (XBK1, four units' width
+* against the 1 nA NB unit XBK2). At power-up every node starts at VSS, so
+* BOK is low until the bias runs, even with EN tied high.
+XBK1 BOK IBC VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBK2 BOK NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* HOLD = NAND(EN, BOK); HOLDB = NOT HOLD.
+XHA1 HOLD EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHA2 HOLD BOK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHA3 HOLD EN HA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHA4 HA BOK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHB1 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHB2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Estimated wire loads (fF): long routes of the stack and bias nets.
 CWN VN VSS 20f
@@ -236,6 +260,6 @@ XM1 D1 SP T VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 OUT SN T VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 OUT D1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Tail: one NMOS unit, 1 nA.
-XM5 T NBI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tail: two NMOS units' width, 2 nA (slew of the loop capacitors at start-up).
+XM5 T NBI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends cgen_ota

@@ -44,8 +44,8 @@ XN1 A1 B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 nf=1 ad=0.1218 as=0.1218 
 XH1 B1 VCI VSS VSS sky130_fd_pr__nfet_01v8 L={ls} W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset while Q1 low: B1 to VSS by T1 once Q2 is high (the latch has settled),
 * A1 to VDD by S1, which is ~10x weaker than N1: A1 stays low, and a1n high,
-* until T1 has released N1, so the latch is never left on a runt pulse
-* (a strong S1 reset A1 within ~0.1 ns and left the latch metastable: notes).
+* until T1 has released N1, so the latch is not left on a runt pulse (a
+* strong S1 reset A1 within ~0.1 ns and left the latch metastable: notes).
 XS1 A1 Q1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1 B1 Q2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * ---- detector 2 (active while Q2 high), same as detector 1 ----
@@ -96,6 +96,16 @@ XO1P ckn Q1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.12
 XO1N ckn Q1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XO2P CK ckn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XO2N CK ckn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dead-state breaker: if both pairs have fired (a1n and a2n high, Q1 = Q2 = 0,
+* each pair held by its own thyristor, no reset active; seen once in a pair run
+* and moving with the time step), B2 is pulled to VSS: pair 2 resets, Q2 rises
+* and resets pair 1 in the normal way. In normal operation one of a1n, a2n is
+* always low, so the pair never conducts. A dummy on B1 keeps the halves equal.
+XDL1 B2 a1n dl2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDL2 dl2 a2n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDM1 B1 VSS dl1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDM2 dl1 a2n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDM3 VSS a1n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * dummy buffer on Q2 (same load as XO1 on Q1; its output sees one XO2 gate)
 XD1P q2n Q2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD1N q2n Q2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

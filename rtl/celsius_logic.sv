@@ -5,31 +5,49 @@
 // domains: clk (the SoC clock, 32.768 kHz), ck1 (~20 kHz), ck2 (~75 kHz), all
 // asynchronous to each other.
 //
-//   clk  : lock delay after en, START level handling, request/acknowledge,
-//          stopped-clock time-out, code register, done/err/busy.
-//   ck1  : request synchroniser, gate of N ck1 periods (synchronous counter).
-//   ck2  : request and gate synchronisers, ripple counter of ck2 edges.
+//   clk  : lock delay after en; main group (state, start/en handling, flags,
+//          window setting, code register), clocked only on the edges where
+//          its next state differs from its state; status group
+//          (synchronisers from ck1 and ck2, stopped-clock time-out), clocked
+//          once every 8 clk periods while a conversion runs or drains.
+//   ck1  : request synchroniser; gate of N ck1 periods (ripple counter).
+//   ck2  : gate synchroniser; ripple counter of ck2 edges in the gate.
 //
-// Power: at 1.8 V a sky130_fd_sc_hd flop costs about 47 fJ per clock period
-// (Liberty clock-pin energy plus pin charge), 3.5 nW at 75 kHz. So only the
-// request synchronisers see the free-running ck1/ck2; everything else sits
-// behind latch-based clock gates, and the ck2 count is a ripple counter
-// (about two flops' worth of clock energy for 17 bits).
+// Power: at 1.8 V a sky130_fd_sc_hd flop costs about 41 fJ of clock-pin
+// energy per period (Liberty), 3.1 nW at 75 kHz and 1.3 nW at 32.768 kHz; a
+// clock-gate latch about 27 fJ. So the free-running clocks see few pins: ck2
+// one synchroniser flop and a clock-gate latch, ck1 two synchroniser flops
+// and a latch, clk four clock-gate latches; both counters and the clk
+// prescaler are ripple counters (about two flops' worth of clock energy at
+// any width), and the status group works at clk/8.
 //
-// Reset: rst_n asserts asynchronously everywhere; each domain releases it
-// through its own two-flop synchroniser. The request synchronisers r1_*/r2_*
-// take rst_n directly: their D input (req) is held low by the clk domain
-// through and after reset, so their release cannot be upset by a clock edge.
+// Handshake (four-phase, chained): clk raises req -> ck1 (r1_s) opens the
+// gate for N periods, then raises shut1 -> ck2 (g_s) follows the gate and
+// counts while it is high -> clk has seen g_s high, then sees shut1 high and
+// g_s low: the count is final -> clk latches it and drops req -> ck1 clears
+// shut1 and the ck2 counter -> a new request waits until clk sees shut1 and
+// g_s low.
 //
-// Handshake (four-phase): req (clk) -> r1_s (ck1) and r2_s (ck2); ck2 shows
-// rdy2 once its gated domain runs; ck1 opens the gate once it sees rdy2; ck2
-// raises fin2 once the synchronised gate has fallen; clk latches the count and
-// drops req; a new request waits until r1_s, r2_s and fin2 are seen low.
+// Reset: rst_n asserts asynchronously everywhere.
+//   clk: released through the two-flop synchroniser u_rc.
+//   ck1: the request synchroniser u_s_r1 takes rst_n directly (its D, req, is
+//        held low through and after reset, so no edge can upset its
+//        release); the rest of ck1 and the ck2 counter are cleared while r1_s
+//        is low, so they are released by r1_s rising on a ck1 edge, at which
+//        the ck1 gated clock is stopped (its enable needs r1_s) and the ck2
+//        counter clock is stopped (g_s low: the gate opens a period later).
+//   ck2: the gate synchroniser g_m/g_s takes rst_n directly: its D, gate1, is
+//        held low while r1_s is low, through and after reset.
 
-`timescale 1ns / 1ps
+// Time precision 10 ns: the logic has no delays, and in ngspice's d_cosim
+// the Icarus shim's tick is the global precision; a rejected SPICE step backs
+// up less than 1 ns, which a 10 ns tick never shows as a time reversal.
+`timescale 10ns / 10ns
 
 // Latch-based clock gate: enable captured while ck is low, so gck carries only
-// whole clock pulses (maps to sky130_fd_sc_hd__dlxtn + and2).
+// whole clock pulses (maps to sky130_fd_sc_hd__dlxtn + and2). The enable must
+// be steady from the fall of ck to its rise: made of flops on ck (or on a
+// clock gated from it) and of inputs synchronous to ck.
 module celsius_icg (
   input  logic ck,
   input  logic en,
@@ -53,9 +71,36 @@ module celsius_sync (
     else        {q, m} <= {m, d};
 endmodule
 
+// Ripple counter: stage 0 toggles on a rising ck edge while inc is high,
+// stage k on the fall of stage k-1. Cleared while clr_n is low. Each output
+// is a flop's, so any one bit can cross to another domain.
+module celsius_ripple #(
+  parameter int W = 8
+) (
+  input  logic         ck,
+  input  logic         inc,
+  input  logic         clr_n,
+  output logic [W-1:0] q
+);
+  for (genvar k = 0; k < W; k++) begin : g_stage
+    logic s;
+    if (k == 0) begin : g_first
+      always_ff @(posedge ck or negedge clr_n)
+        if (!clr_n)   s <= 1'b0;
+        else if (inc) s <= !s;
+    end else begin : g_next
+      always_ff @(negedge q[k-1] or negedge clr_n)
+        if (!clr_n) s <= 1'b0;
+        else        s <= !s;
+    end
+    assign q[k] = s;
+  end
+endmodule
+
 module celsius_logic #(
   parameter int LOCK_CYCLES    = 66,   // >= 2 ms of clk at 32.768 kHz for both loops to lock
-  parameter int TIMEOUT_CYCLES = 128   // 3.9 ms of clk without activity of ck1 or ck2 = stopped
+  parameter int TIMEOUT_CYCLES = 512   // 15.6 ms of clk without activity of ck1 or ck2 = stopped
+                                       // (a multiple of 8: counted in status ticks)
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -79,16 +124,21 @@ module celsius_logic #(
   assign tclk1 = ck1 & test;
   assign tclk2 = ck2 & test;
 
-  // ============================================================ clk domain
-  logic rc_n;                       // clk-domain reset, synchronous release
-  celsius_sync u_rc (.ck(clk), .rst_n(rst_n), .d(1'b1), .q(rc_n));
+  // Signals that cross domains (each a flop output).
+  logic        req;                 // clk -> ck1: conversion requested
+  logic        r1_s;                // ck1: req synchronised; clears ck1 and the ck2 counter while low
+  logic        gate1;               // ck1 -> ck2: the gate, N ck1 periods
+  logic        shut1;               // ck1 -> clk: the gate has closed
+  logic        g_s;                 // ck2 -> clk: the gate as ck2 counts it
+  logic [10:0] c1;                  // ck1 gate counter; bit 5 -> clk (activity)
+  logic [15:0] q2;                  // ck2 count; bit 6 -> clk (activity), all -> code
+  logic        ovf2;                // ck2 count passed 2^16 - 1
 
-  // State: IDLE 00, ARM 01, RUN 11. busy = st[0], req = st[1], both flops.
-  logic [1:0] st;
-  logic       start_seen;           // a conversion began in this start-high period
-  logic       req;
-  assign req  = st[1];
-  assign busy = st[0];
+  // ============================================================ clk domain
+  localparam logic [1:0] IDLE = 2'b00, ARM = 2'b01, RUN = 2'b11;
+
+  logic rc_n;                       // clk-domain reset, synchronous release
+  logic gclk_m, en_m;               // main group clock and its enable
 
   // Lock delay: clk periods with en high, counted once, then the clock stops.
   localparam int LW = $clog2(LOCK_CYCLES + 1);
@@ -102,178 +152,169 @@ module celsius_logic #(
     else if (en) lock_cnt <= lock_cnt + 1'b1;
     else         lock_cnt <= '0;
 
-  // Cross-domain status, sampled only while busy (gated clock gclk_b).
-  logic r1_s, r2_s, fin2, gate1;    // from ck1/ck2 domains
-  logic [10:0] cnt1;                // ck1 gate counter
-  logic [15:0] q2;                  // ck2 ripple counter
-  logic        ovf2;                // ck2 count saturated
-  logic ack1_s, ack2_s, fin_s;      // synchronised into clk
-  logic m1_s, m2_s, m1_d, m2_d;     // activity monitors (counter bits)
-  logic seen1, seen2;
-  localparam int TW = $clog2(TIMEOUT_CYCLES);
+  // ---- status group, at clk/8: a 3-stage ripple prescaler runs while the
+  // state or the status group's copy of it is not idle, or while ck1 or ck2
+  // has not yet been seen back at rest (drain; with ck1 stopped after its
+  // gate shut, until ck1 runs again); the group is clocked on the clk edges
+  // where the prescaler reads 0.
+  localparam int TT = TIMEOUT_CYCLES / 8;        // time-out in status ticks
+  localparam int TW = $clog2(TT);
+  logic [1:0]    st, st_s;          // state; its copy as of the last tick
+  logic          shut_s, gs_s;      // shut1, g_s synchronised
+  logic          m1_s, m2_s, m1_d, m2_d;  // activity monitors and their last values
+  logic          seen1, seen2, g_seen;
   logic [TW-1:0] timer;
-  logic          gclk_b, tmo;
+  logic [2:0]    pre;
+  logic          run_p, gclk_p, gclk_s, tmo, s1n, s2n, restart;
 
-  logic begin_c, abort, clean, arm_go, finish, restart;
-  assign begin_c = (st == 2'b00 || st == 2'b10) && locked && start && !start_seen;
-  assign tmo     = (timer == TW'(TIMEOUT_CYCLES - 1));
-  assign abort   = busy && (!en || !start || tmo);
-  // clean: both oscillator domains have seen req low and ck2 cleared fin2;
-  // timer != 0 lets the synchronisers refresh after their clock was gated.
-  assign clean   = !ack1_s && !ack2_s && !fin_s && (timer != '0);
-  assign arm_go  = (st == 2'b01) && !abort && clean;
-  assign finish  = (st == 2'b11) && !abort && fin_s;
+  assign run_p = (st != IDLE) || (st_s != IDLE) || shut_s || gs_s;
+  celsius_icg    u_icg_p (.ck(clk), .en(run_p), .gck(gclk_p));
+  celsius_ripple #(.W(3)) u_pre (.ck(gclk_p), .inc(1'b1), .clr_n(rc_n), .q(pre));
+  celsius_icg    u_icg_s (.ck(clk), .en(run_p && pre == 3'd0), .gck(gclk_s));
 
-  celsius_icg u_icg_b (.ck(clk), .en(busy | begin_c), .gck(gclk_b));
-  celsius_sync u_s_ack1 (.ck(gclk_b), .rst_n(rc_n), .d(r1_s),    .q(ack1_s));
-  celsius_sync u_s_ack2 (.ck(gclk_b), .rst_n(rc_n), .d(r2_s),    .q(ack2_s));
-  celsius_sync u_s_fin  (.ck(gclk_b), .rst_n(rc_n), .d(fin2),    .q(fin_s));
-  // ck1 counter bit 3 changes every 8 ck1 periods (0.67 ms at 12 kHz); ck2
-  // ripple bit 4 every 16 ck2 periods (>= 107 us at 150 kHz, > 3 clk periods,
-  // so clk never aliases it away).
-  celsius_sync u_s_m1   (.ck(gclk_b), .rst_n(rc_n), .d(cnt1[3]), .q(m1_s));
-  celsius_sync u_s_m2   (.ck(gclk_b), .rst_n(rc_n), .d(q2[4]),   .q(m2_s));
+  celsius_sync u_s_shut (.ck(gclk_s), .rst_n(rc_n), .d(shut1), .q(shut_s));
+  celsius_sync u_s_g    (.ck(gclk_s), .rst_n(rc_n), .d(g_s),   .q(gs_s));
+  // Monitors: c1[5] changes every 32 ck1 periods (>= 427 us up to 75 kHz),
+  // q2[6] every 64 ck2 periods (>= 427 us up to 150 kHz): more than a tick
+  // (244 us) apart, so no two changes cancel between ticks. The slowest
+  // clocks the bench runs, ck1 at 4 kHz and ck2 at 20 kHz, change them every
+  // 8 ms and 3.2 ms, inside the time-out.
+  celsius_sync u_s_m1   (.ck(gclk_s), .rst_n(rc_n), .d(c1[5]), .q(m1_s));
+  celsius_sync u_s_m2   (.ck(gclk_s), .rst_n(rc_n), .d(q2[6]), .q(m2_s));
 
-  // Time-out: clk periods since both monitors last changed (or since the
-  // state last moved). A stopped ck1 or ck2 ends the conversion with err.
-  logic s1n, s2n;
+  // Time-out: ticks since both monitors last changed, or since the state
+  // last moved. A stopped ck1 or ck2 ends the conversion with err.
   assign s1n     = seen1 | (m1_s ^ m1_d);
   assign s2n     = seen2 | (m2_s ^ m2_d);
-  assign restart = begin_c | arm_go | (s1n & s2n);
-  always_ff @(posedge gclk_b or negedge rc_n)
+  assign restart = (st != st_s) | (s1n & s2n);
+  assign tmo     = (timer == TW'(TT - 1)) && (st == st_s);   // a fresh state has a fresh timer
+  always_ff @(posedge gclk_s or negedge rc_n)
     if (!rc_n) begin
-      {m1_d, m2_d, seen1, seen2} <= 4'b0000;
+      st_s <= IDLE;
+      {m1_d, m2_d, seen1, seen2, g_seen} <= 5'b00000;
       timer <= '0;
     end else begin
+      st_s <= st;
       {m1_d, m2_d} <= {m1_s, m2_s};
       seen1 <= s1n & !restart;
       seen2 <= s2n & !restart;
-      if (restart)  timer <= '0;
+      g_seen <= (st == RUN) & (g_seen | gs_s);   // ck2 has followed the gate up
+      if (restart)   timer <= '0;
       else if (!tmo) timer <= timer + 1'b1;
     end
 
-  // State, flags (free-running clk: they watch start and en).
-  always_ff @(posedge clk or negedge rc_n)
-    if (!rc_n) begin
-      st <= 2'b00;
-      start_seen <= 1'b0;
-      done <= 1'b0;
-      err  <= 1'b0;
-    end else begin
-      if (begin_c)     start_seen <= 1'b1;
-      else if (!start) start_seen <= 1'b0;
-
-      if (begin_c)     st <= 2'b01;
-      else if (abort)  st <= 2'b00;
-      else if (arm_go) st <= 2'b11;
-      else if (finish) st <= 2'b00;
-      else if (st == 2'b10) st <= 2'b00;
-
-      // done/err hold until start falls; an abort by start falling leaves
-      // err up until the next conversion begins.
-      if (begin_c) begin
-        done <= 1'b0;
-        err  <= 1'b0;
-      end else if (abort) begin
-        err <= 1'b1;
-      end else if (finish) begin
-        done <= 1'b1;
-      end else if (start_seen && !start) begin
-        done <= 1'b0;
-        err  <= 1'b0;
-      end
-    end
-
-  // Window setting (held for the conversion) and code: clocked on events only.
+  // ---- main group: rc_n's synchroniser, state, flags, window, code.
+  logic       start_seen;           // a conversion began in this start-high period
   logic [2:0] wsel;                 // W - 6, W clamped to 6..11
-  logic       gclk_c;
   logic [3:0] wcl;
-  assign wcl = (win < 4'd6) ? 4'd6 : (win > 4'd11) ? 4'd11 : win;
-  celsius_icg u_icg_c (.ck(clk), .en(begin_c | finish | abort), .gck(gclk_c));
-  always_ff @(posedge gclk_c or negedge rc_n)
+  logic [1:0] st_nx;
+  logic       seen_nx, done_nx, err_nx;
+  logic [2:0] wsel_nx;
+  logic [15:0] code_nx;
+  logic begin_c, abort, arm_go, finish;
+
+  assign req  = st[1];
+  assign busy = st[0];
+  assign wcl  = (win < 4'd6) ? 4'd6 : (win > 4'd11) ? 4'd11 : win;
+
+  assign begin_c = (st == IDLE || st == 2'b10) && locked && start && !start_seen;
+  assign abort   = busy && (!en || !start || tmo);
+  assign arm_go  = (st == ARM) && !abort && !shut_s && !gs_s;   // ck1 and ck2 at rest
+  assign finish  = (st == RUN) && !abort && g_seen && shut_s && !gs_s;
+
+  always_comb begin
+    st_nx   = st;
+    seen_nx = start_seen;
+    done_nx = done;
+    err_nx  = err;
+    wsel_nx = wsel;
+    code_nx = code;
+    if (begin_c)     seen_nx = 1'b1;
+    else if (!start) seen_nx = 1'b0;
+    if (begin_c)          st_nx = ARM;
+    else if (abort)       st_nx = IDLE;
+    else if (arm_go)      st_nx = RUN;
+    else if (finish)      st_nx = IDLE;
+    else if (st == 2'b10) st_nx = IDLE;
+    // done/err hold until start falls; an abort by start falling leaves err
+    // up until the next conversion begins.
+    if (begin_c) begin
+      done_nx = 1'b0;
+      err_nx  = 1'b0;
+    end else if (abort) begin
+      err_nx = 1'b1;
+    end else if (finish) begin
+      done_nx = 1'b1;
+    end else if (start_seen && !start) begin
+      done_nx = 1'b0;
+      err_nx  = 1'b0;
+    end
+    if (begin_c) wsel_nx = 3'(wcl - 4'd6);
+    if (abort)       code_nx = 16'd0;
+    else if (finish) code_nx = ovf2 ? 16'hffff : q2;
+  end
+
+  // Clocked only when state or flags change (code and window change only
+  // with the state, so the enable needs no term of the ck2 count), and until
+  // the reset synchroniser has released.
+  assign en_m = !rc_n || {st_nx, seen_nx, done_nx, err_nx} != {st, start_seen, done, err};
+  celsius_icg  u_icg_m (.ck(clk), .en(en_m), .gck(gclk_m));
+  celsius_sync u_rc    (.ck(gclk_m), .rst_n(rst_n), .d(1'b1), .q(rc_n));
+  always_ff @(posedge gclk_m or negedge rc_n)
     if (!rc_n) begin
+      st <= IDLE;
+      {start_seen, done, err} <= 3'b000;
       wsel <= 3'd0;
       code <= 16'd0;
     end else begin
-      if (begin_c) wsel <= 3'(wcl - 4'd6);
-      if (abort)       code <= 16'd0;
-      else if (finish) code <= ovf2 ? 16'hffff : q2;
+      st <= st_nx;
+      {start_seen, done, err} <= {seen_nx, done_nx, err_nx};
+      wsel <= wsel_nx;
+      code <= code_nx;
     end
 
   // ============================================================ ck1 domain
   celsius_sync u_s_r1 (.ck(ck1), .rst_n(rst_n), .d(req), .q(r1_s));
 
-  logic rdy2, rdy_s, done1, gck1, rst1_n;
-  logic [10:0] last1;
-  assign last1 = 11'((12'd1 << (4'(wsel) + 4'd6)) - 12'd1);   // N - 1
-  celsius_icg  u_icg_1 (.ck(ck1), .en(r1_s | gate1 | done1 | rdy_s), .gck(gck1));
-  celsius_sync u_rs1   (.ck(gck1), .rst_n(rst_n), .d(1'b1), .q(rst1_n));
-  celsius_sync u_s_rdy (.ck(gck1), .rst_n(rst1_n), .d(rdy2), .q(rdy_s));
-
-  // Gate high from the ck1 edge that opens it to the edge N periods later.
-  always_ff @(posedge gck1 or negedge rst1_n)
-    if (!rst1_n) begin
+  // Gate high from the ck1 edge that opens it to the edge N periods later;
+  // the gated clock runs from the request until the gate has shut.
+  logic gck1, last1;
+  logic [10:0] mask1;
+  assign mask1 = 11'((12'd1 << (4'(wsel) + 4'd6)) - 12'd1);   // N - 1
+  assign last1 = &(c1 | ~mask1);                             // count = N - 1
+  celsius_icg    u_icg_1 (.ck(ck1), .en(r1_s & !shut1), .gck(gck1));
+  celsius_ripple #(.W(11)) u_c1 (.ck(gck1), .inc(gate1), .clr_n(r1_s), .q(c1));
+  always_ff @(posedge gck1 or negedge r1_s)
+    if (!r1_s) begin
       gate1 <= 1'b0;
-      done1 <= 1'b0;
-      cnt1  <= 11'd0;
-    end else if (!r1_s) begin       // request withdrawn (done or abort)
-      gate1 <= 1'b0;
-      done1 <= 1'b0;
-      cnt1  <= 11'd0;
+      shut1 <= 1'b0;
     end else if (gate1) begin
-      if (cnt1 == last1) begin
+      if (last1) begin
         gate1 <= 1'b0;
-        done1 <= 1'b1;
-        cnt1  <= 11'd0;
-      end else begin
-        cnt1  <= cnt1 + 1'b1;
+        shut1 <= 1'b1;
       end
-    end else if (!done1 && rdy_s) begin
-      gate1 <= 1'b1;                // ck2 domain is listening: open
+    end else if (!shut1) begin
+      gate1 <= 1'b1;
     end
 
   // ============================================================ ck2 domain
-  celsius_sync u_s_r2 (.ck(ck2), .rst_n(rst_n), .d(req), .q(r2_s));
+  // Gate synchroniser: g_m on the free-running ck2, g_s on ck2 gated by
+  // g_m | g_s, so nothing of ck2 beyond g_m and the gate latch is clocked
+  // outside the window. (The gate latch reads g_m half a period after the
+  // edge that may leave it metastable: >= 3.3 us at 150 kHz.) The counter
+  // counts the gck2 edges at which g_s is high.
+  logic g_m, gck2;
+  always_ff @(posedge ck2 or negedge rst_n)
+    if (!rst_n) g_m <= 1'b0;
+    else        g_m <= gate1;
+  celsius_icg u_icg_2 (.ck(ck2), .en(g_m | g_s), .gck(gck2));
+  always_ff @(posedge gck2 or negedge rst_n)
+    if (!rst_n) g_s <= 1'b0;
+    else        g_s <= g_m;
 
-  logic gck2, rst2_n, g_m, g_s, g_d, gck2c, clr2_n;
-  celsius_icg  u_icg_2 (.ck(ck2), .en(r2_s | rdy2 | g_m | g_s | g_d), .gck(gck2));
-  celsius_sync u_rs2   (.ck(gck2), .rst_n(rst_n), .d(1'b1), .q(rst2_n));
-
-  always_ff @(posedge gck2 or negedge rst2_n)
-    if (!rst2_n) begin
-      {rdy2, g_m, g_s, g_d, fin2} <= 5'b00000;
-    end else begin
-      rdy2 <= r2_s;
-      {g_d, g_s, g_m} <= {g_s, g_m, gate1};
-      fin2 <= r2_s & (fin2 | (g_d & !g_s));   // gate seen falling: count final
-    end
-
-  // Ripple counter: bit 0 counts gated ck2 rising edges while the
-  // synchronised gate is high; bit k toggles on bit k-1 falling. Cleared
-  // while no request is pending; sticky overflow saturates the code.
-  assign clr2_n = rst2_n & r2_s;
-  celsius_icg u_icg_2c (.ck(gck2), .en(g_s), .gck(gck2c));
-
-  logic [16:0] rck;                 // clock of each ripple stage
-  assign rck[0] = gck2c;
-  for (genvar k = 0; k < 16; k++) begin : g_ripple
-    logic q;
-    // stage 0 on the rising gated ck2; stage k on the fall of stage k-1
-    if (k == 0) begin : g_first
-      always_ff @(posedge rck[0] or negedge clr2_n)
-        if (!clr2_n) q <= 1'b0;
-        else         q <= !q;
-    end else begin : g_next
-      always_ff @(negedge rck[k] or negedge clr2_n)
-        if (!clr2_n) q <= 1'b0;
-        else         q <= !q;
-    end
-    assign q2[k]    = q;
-    assign rck[k+1] = q;
-  end
-
-  always_ff @(negedge rck[16] or negedge clr2_n)
-    if (!clr2_n) ovf2 <= 1'b0;
-    else         ovf2 <= 1'b1;
+  celsius_ripple #(.W(16)) u_q2 (.ck(gck2), .inc(g_s), .clr_n(r1_s), .q(q2));
+  always_ff @(negedge q2[15] or negedge r1_s)   // sticky: the code saturates
+    if (!r1_s) ovf2 <= 1'b0;
+    else       ovf2 <= 1'b1;
 
 endmodule

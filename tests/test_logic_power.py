@@ -4,6 +4,7 @@ typical Liberty for one known table entry."""
 
 import os
 import shutil
+import subprocess
 
 import pytest
 
@@ -171,6 +172,44 @@ def test_synthesis_of_the_logic(tmp_path):
     lp.synthesise(os.path.join(root, "rtl", "celsius_logic.sv"), lp.DEFAULT_LIBERTY, out)
     net = lp.read_netlist(out)
     flops = [t for _, t, _ in net.cells if "__df" in t]
-    assert 90 <= len(flops) <= 110
-    for name in ("clk", "ck1", "ck2", "gck1", "gck2", "gck2c", "gclk_b", "rck[16]"):
+    assert 85 <= len(flops) <= 100
+    for name in ("clk", "ck1", "ck2", "gclk_l", "gclk_m", "gclk_p", "gclk_s", "gck1", "gck2",
+                 "pre[1]", "c1[9]", "q2[15]"):
         assert name in net.names, name
+
+
+def test_toggle_records_of_the_cosim_wrapper(tmp_path):
+    """The d_cosim wrapper, run in Icarus on one conversion (N = 64, f2/f1 =
+    3.765), writes both records with the synthesised netlist's net names."""
+    for tool in ("yosys", "iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} missing"
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    rtl = os.path.join(root, "rtl")
+    vvp = str(tmp_path / "tb.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(rtl, "celsius_logic.sv"),
+                    os.path.join(rtl, "celsius_cosim.sv"),
+                    os.path.join(root, "tests", "rtl", "tb_celsius_cosim.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", vvp, "+toggles=" + str(tmp_path / "run.txt"),
+                          "+window=" + str(tmp_path / "window.txt")],
+                         check=True, capture_output=True, text=True)
+    assert "done = 1" in run.stdout and "err = 0" in run.stdout
+    assert "code = 241" in run.stdout
+    out = str(tmp_path / "logic.json")
+    lp.synthesise(os.path.join(rtl, "celsius_logic.sv"), lp.DEFAULT_LIBERTY, out)
+    net = lp.read_netlist(out)
+    lib = lp.read_liberty(lp.DEFAULT_LIBERTY, {t for _, t, _ in net.cells})
+    whole = lp.read_toggles(str(tmp_path / "run.txt"))
+    window = lp.read_toggles(str(tmp_path / "window.txt"))
+    # the whole run up to the last clk edge before 7 ms; the window is 64 ck1
+    # periods (3.2 ms) plus the handshakes (under 1 ms)
+    assert 6.9e-3 < whole.time_s < 7.0e-3
+    assert 3.2e-3 < window.time_s < 4.2e-3
+    # every clk, ck1 and ck2 edge of the window, within the edges at its ends
+    assert abs(window.edges["clk"][0] - window.time_s * 32768) <= 1
+    assert abs(window.edges["ck1"][0] - window.time_s * 20e3) <= 1
+    assert abs(window.edges["ck2"][0] - window.time_s * 75.3e3) <= 1
+    # ck2 gated clock: the 241 counted edges and the synchroniser's two more
+    assert 241 <= window.edges["gck2"][0] <= 244
+    for tog in (whole, window):
+        e = lp.estimate(lib, net, tog, vdd=1.8, exclude=("ck1", "ck2"))
+        assert e.total_nw > e.leakage_nw > 0

@@ -13,7 +13,7 @@
 module tb_celsius_logic;
 
   localparam int  LOCK = 66;
-  localparam int  TMO  = 128;
+  localparam int  TMO  = 512;
   localparam real TCLK = 1.0e9 / 32768.0;          // ns
 
   logic clk = 0, rst_n = 0, en = 0, start = 0, test = 0, ck1 = 0, ck2 = 0;
@@ -55,13 +55,17 @@ module tb_celsius_logic;
   endtask
 
   // Edge counters (tester and clock-gating probes).
-  int n_tclk1 = 0, n_tclk2 = 0, n_gck1 = 0, n_gck2 = 0, n_gck2c = 0, n_gclk_b = 0;
+  // n_cnt: gck2 edges at which the counter's first stage is enabled (g_s is
+  // read before the edge's own update).
+  int n_tclk1 = 0, n_tclk2 = 0, n_gck1 = 0, n_gck2 = 0, n_cnt = 0, n_gclk_s = 0, n_gclk_p = 0;
+  int n_busy = 0;
   always @(posedge tclk1)    n_tclk1++;
   always @(posedge tclk2)    n_tclk2++;
   always @(posedge u.gck1)   n_gck1++;
-  always @(posedge u.gck2)   n_gck2++;
-  always @(posedge u.gck2c)  n_gck2c++;
-  always @(posedge u.gclk_b) n_gclk_b++;
+  always @(posedge u.gck2)   begin n_gck2++; if (u.g_s) n_cnt++; end
+  always @(posedge u.gclk_s) n_gclk_s++;
+  always @(posedge u.gclk_p) n_gclk_p++;
+  always @(posedge busy)     n_busy++;
 
   // Inputs change 1 us after a clk rising edge, as from an SoC flop.
   task automatic cycles(input int n);
@@ -83,9 +87,11 @@ module tb_celsius_logic;
     return real'(1 << wclamp(w)) * real'(h1) / real'(h2);
   endfunction
 
-  // A stopped clock is seen within TMO clk periods after both monitors last
-  // changed: up to 8 ck1 periods or 16 ck2 periods earlier, plus synchronisers.
-  localparam int TMO_BOUND = TMO + 24;
+  // A stopped clock is seen TMO clk periods after the status group last saw
+  // both monitors change: up to 3 ticks of 8 clk periods (a monitor
+  // changes at most a tick before the stop, two synchroniser stages) and one
+  // tick of rounding after it.
+  localparam int TMO_BOUND = TMO + 32;
 
   // Wait for done or err, at most n clk periods; returns clk periods waited.
   task automatic wait_end(input int n, output int waited);
@@ -165,11 +171,11 @@ module tb_celsius_logic;
     check(code >= x - 1.0 && code <= x + 1.0, $sformatf("first conversion code %0d vs %.3f", code, x));
 
     // --- START is a level: one conversion per high period
-    c0 = code; nb = n_gclk_b;
+    c0 = code; nb = n_busy;
     cycles(300);
     check(done === 1'b1 && busy === 1'b0, "done holds while start stays high");
     check(code === c0, "code holds while start stays high");
-    check(n_gclk_b == nb, "no second conversion while start stays high");
+    check(n_busy == nb, "no second conversion while start stays high");
     finish_start("level");
 
     // --- every window setting, clamped
@@ -179,17 +185,18 @@ module tb_celsius_logic;
     end
 
     // --- clock gating: nothing clocked in the oscillator domains while idle
-    cycles(30);                                    // oscillator domains settle
-    n1 = n_gck1; n2 = n_gck2; nb = n_gck2c; c0 = n_gclk_b;
+    cycles(60);                                    // ck1 clears, the status group drains
+    n1 = n_gck1; n2 = n_gck2; nb = n_gclk_p; c0 = n_gclk_s;
     cycles(100);
     check(n_gck1 == n1, "gck1 stopped while idle");
-    check(n_gck2 == n2, "gck2 stopped while idle");
-    check(n_gck2c == nb, "ripple counter clock stopped while idle");
-    check(n_gclk_b == c0, "clk status group stopped while idle");
-    nb = n_gck2c;
+    check(n_gck2 == n2, "gck2 (gate synchroniser, counter) stopped while idle");
+    check(n_gclk_p == nb, "clk prescaler stopped while idle");
+    check(n_gclk_s == c0, "clk status group stopped while idle");
+    nb = n_cnt; n2 = n_gck2;
     convert(6, "gating");
-    check(n_gck2c - nb >= code - 1 && n_gck2c - nb <= code + 1,
-          $sformatf("counter clocked only in the window (%0d edges, code %0d)", n_gck2c - nb, code));
+    check(n_cnt - nb == code, $sformatf("counter enabled on %0d edges, code %0d", n_cnt - nb, code));
+    check(n_gck2 - n2 <= code + 4,
+          $sformatf("ck2 gated clock only in the window (%0d edges, code %0d)", n_gck2 - n2, code));
     finish_start("gating");
 
     // --- en low mid-window: err, no done
