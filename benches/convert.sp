@@ -58,19 +58,18 @@ Rtest stest test 1k
 Xip vdd 0 vref en ck1 ck2 celsius
 
 * ---- transistor loads on CK1 and CK2: the cells that take them in the
-* synthesised logic (per clock two dfrtp_1 CLK, one dlxtn_1 GATE_N, two
-* and2_0 A; CK2 also one and3_1 A), on the IP's supply.
+* synthesised logic (CK1: two dfrtp_1 CLK, one dlxtn_1 GATE_N, two and2_0 A;
+* CK2: one dfrtp_1 CLK, one dlxtn_1 GATE_N, two and2_0 A), on the IP's
+* supply, their other inputs tied as during a conversion.
 Xl1a ck1 vss vdd vss vss vdd vdd ql1a sky130_fd_sc_hd__dfrtp_1
 Xl1b ck1 ql1a vdd vss vss vdd vdd ql1b sky130_fd_sc_hd__dfrtp_1
 Xl1c vdd ck1 vss vss vdd vdd ql1c sky130_fd_sc_hd__dlxtn_1
 Xl1d ck1 vdd vss vss vdd vdd gl1 sky130_fd_sc_hd__and2_0
 Xl1e ck1 vss vss vss vdd vdd tl1 sky130_fd_sc_hd__and2_0
-Xl2a ck2 vss vdd vss vss vdd vdd ql2a sky130_fd_sc_hd__dfrtp_1
-Xl2b ck2 ql2a vdd vss vss vdd vdd ql2b sky130_fd_sc_hd__dfrtp_1
+Xl2a ck2 vdd vdd vss vss vdd vdd ql2a sky130_fd_sc_hd__dfrtp_1
 Xl2c vdd ck2 vss vss vdd vdd ql2c sky130_fd_sc_hd__dlxtn_1
 Xl2d ck2 vdd vss vss vdd vdd gl2 sky130_fd_sc_hd__and2_0
 Xl2e ck2 vss vss vss vdd vdd tl2 sky130_fd_sc_hd__and2_0
-Xl2f ck2 vdd vdd vss vss vdd vdd gl2c sky130_fd_sc_hd__and3_1
 Vss vss 0 0
 * each load cell's output drives about one input (2 fF) and its wire (1 fF)
 Cl1a ql1a 0 3f
@@ -79,11 +78,9 @@ Cl1c ql1c 0 3f
 Cl1d gl1 0 3f
 Cl1e tl1 0 3f
 Cl2a ql2a 0 3f
-Cl2b ql2b 0 3f
 Cl2c ql2c 0 3f
 Cl2d gl2 0 3f
 Cl2e tl2 0 3f
-Cl2f gl2c 0 3f
 
 * ---- the logic: bridges and d_cosim
 Aadc [clk rst_n en start win3 win2 win1 win0 test ck1 ck2]

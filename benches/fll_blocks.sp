@@ -10,6 +10,8 @@
 *   f_lock: I1, I2 / (C_SC VREF) at the nominal 3.2 nA and 12.0 nA
 *   c_in, c_out, c_sc: the kit MIM values drawn in cfc and scr
 * Corner: edit the .lib line, .temp and VDDV (tt 27 1.8; ss 0 1.62; ff 70 1.98).
+* The two VC points per ring are set for tt (0.27/0.31, 0.28/0.32 V); at ss
+* 0 C they give no oscillation within the run and must move up (open).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /work/main/cells/famp.spice
 .include /work/main/cells/vco.spice

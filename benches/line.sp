@@ -2,22 +2,30 @@
 *
 * A. The whole analog core (celsius: nbias, cgen, two cfc loops) on
 *    transistors, run twice in one deck: the supply at 1.62 V, then at
-*    1.98 V (alterparam and reset: a fresh start from EN low each time). EN
-*    rises at 20 us through 1 kohm with a 1 ns edge and follows the supply;
-*    VREF is 128 mV through 10 kohm with 1 pF at the pin. CK1 and CK2 carry
+*    1.98 V (alterparam and reset: a fresh start each time). The supply
+*    ramps from 0 in 10 us with EN low, so that the initial operating point
+*    is the trivial one; EN rises at 20 us through 1 kohm with a 1 ns edge
+*    and follows the supply; VREF is 128 mV through 10 kohm with 1 pF at
+*    the pin. CK1 and CK2 carry
 *    the logic's clock inputs as an estimated 15 fF each (six standard-cell
 *    inputs and their wire). Each run writes its CK1 and CK2 record.
 * B. The calibration slope: a separate nbias + cgen at the corner's supply,
 *    I1OUT and I2OUT held at VREF by voltage sources (the level the loops
-*    hold them at), operating points at 10 C and 60 C, taken after the
-*    transients so that these run at the corner's temperature.
+*    hold them at), at 10 C and 60 C, after the transients of A so that
+*    those run at the corner's temperature. Each temperature is a start-up
+*    transient (supply ramp with EN high, as in the start-up bench) and
+*    I2OUT/I1OUT is the ratio of the two currents averaged over 2.5-3.0 ms,
+*    settled by then. Not an `op`: nbias + cgen has more than one DC
+*    solution, and an `op` after the transients found I2/I1 = -0.03 at 10 C
+*    and 4.136 at 60 C (the running state: 3.788 and 4.157).
 *
 * Files in the run folder: line_lo.dat and line_hi.dat (time ck1 ck2) and
 * line_values.txt (vdd_lo, vdd_hi, ten, ratio_10c, ratio_60c). The post
-* script (celsius.line) finds f1 and f2 over the last millisecond of each
-* run, checks that both loops locked before it, and prints
-* sensitivity_c_per_v, and for information f1, f2, f2/f1 and the lock time
-* at each supply.
+* script (celsius.line, --window 0.55e-3) finds f1 and f2 over the last
+* 0.55 ms of each run, checks that both loops locked before it and that
+* f2/f1 no longer drifts across it, and prints sensitivity_c_per_v, and for
+* information f1, f2, f2/f1, the lock time and the drift at each supply.
+* CPU: each transient is the whole core for 2.6 ms, most of the deck's time.
 .include ../cells/nbias.spice
 .include ../cells/cgen.spice
 .include ../cells/famp.spice
@@ -26,15 +34,20 @@
 .include ../cells/cfc.spice
 .include ../cells/celsius.spice
 .param vdd=1.8
+* gear, as in the project's other transient benches: trapezoidal steps ring
+* in the currents of the sources that hold I1OUT and I2OUT
+.option method=gear
 * vsup: the supply of A under test; 0 while B is measured. bon: B's supply
 * on (1) or off (0). B is off during the transients: powered, it would add
 * ~60 % to their CPU time, unpowered ~12 %.
 .param vsup=1.62
 .param bon=0
 .param ten=20u
+.csparam vsup_now={vsup}
+.csparam ten_now={ten}
 
 * ---- A: the whole core on the supply under test
-Vsup vsup 0 {vsup}
+Vsup vsup 0 pwl(0 0 10u {vsup})
 Ven sen 0 pwl(0 0 {ten} 0 {ten+1n} {vsup})
 Ren sen en 1k
 Vref vref0 0 0.128
@@ -45,7 +58,7 @@ Cck1 ck1 0 15f
 Cck2 ck2 0 15f
 
 * ---- B: nbias + cgen for the calibration slope, outputs held at VREF
-Vdds vdds 0 {bon*vdd}
+Vdds vdds 0 pwl(0 0 10u {bon*vdd})
 Rens vdds ens 1k
 Vrefs vrefs0 0 0.128
 Rrefs vrefs0 vrefs 10k
@@ -61,32 +74,37 @@ Xcs vdds 0 vrefs ens irs ibcs i1o i2o cgen
 .control
 set wr_singlescale
 option numdgt=10
-* A at 1.62 V, then at 1.98 V
+* A at 1.62 V, then at 1.98 V: 2.6 ms each, so that the averaging window
+* (the last 0.55 ms) opens 2.03 ms after EN, past the lock row's 2 ms
 save ck1 ck2
 tran 1u 2.6m 0 1u
 wrdata line_lo.dat ck1 ck2
+echo "vdd_lo = $&vsup_now" > line_values.txt
+echo "ten = $&ten_now" >> line_values.txt
 alterparam vsup=1.98
 reset
 save ck1 ck2
 tran 1u 2.6m 0 1u
 wrdata line_hi.dat ck1 ck2
-* B at 10 C and 60 C; the current that cgen sources into a pin flows into
-* the + node of its source
+echo "vdd_hi = $&vsup_now" >> line_values.txt
+* B at 10 C and 60 C, A unpowered; the current that cgen sources into a pin
+* flows into the + node of its source
 alterparam vsup=0
 alterparam bon=1
 reset
 save v1o#branch v2o#branch
-echo "vdd_lo = 1.62" > line_values.txt
-echo "vdd_hi = 1.98" >> line_values.txt
-echo "ten = 20e-6" >> line_values.txt
 option temp=10
-op
-let r10 = v2o#branch / v1o#branch
+tran 10u 3m
+meas tran i1_10 avg v1o#branch from=2.5m to=3m
+meas tran i2_10 avg v2o#branch from=2.5m to=3m
+let r10 = i2_10 / i1_10
 echo "ratio_10c = $&r10" >> line_values.txt
 echo "ratio_10c = $&r10"
 option temp=60
-op
-let r60 = v2o#branch / v1o#branch
+tran 10u 3m
+meas tran i1_60 avg v1o#branch from=2.5m to=3m
+meas tran i2_60 avg v2o#branch from=2.5m to=3m
+let r60 = i2_60 / i1_60
 echo "ratio_60c = $&r60" >> line_values.txt
 echo "ratio_60c = $&r60"
 .endc

@@ -9,9 +9,11 @@
 * w_z = g_rep/C_OUT), made of a MOS whose conductance tracks famp's gm over
 * corners (both set by IB), not of a poly resistor. REP also presets VC: with
 * C_OUT empty at enable, VC starts at the replica's VGS, near the lock point.
-* Sizes (celsius.fll, 20 kHz, 12-75 kHz): C_IN- = 4 pF puts the V_IN- pole
-* at f*C_SC/C_IN and the crossover near f/13, where the half-period delay
-* costs ~14 deg; C_OUT = 8 pF puts the zero near a third of the crossover.
+* Sizes (celsius.fll, 12-75 kHz): C_IN- = 2 pF and C_OUT = 2.5 pF put the
+* crossover near f/14 (1.4 kHz at 20 kHz, the half-period delay costs ~13 deg)
+* and the slow closed-loop pole near 6000 rad/s (0.1 % in ~1 ms): PM 80 deg
+* (ring 1, tt) and 62 deg at 12 kHz. Larger C_OUT settled too slowly (4 pF,
+* 8 pF: the integrator's pole ~0.6 g_rep/C_OUT sets the lock time).
 * EN low: famp, vco, replica off; VC, REP to VSS (C_OUT emptied); IIN held at
 * VREF through an NMOS switch (V_IN- starts at its lock value).
 * Parameter ws: vco starver width (ring 1 1.68, ring 2 6.3: 3.75x).

@@ -24,14 +24,16 @@
 .subckt cgen VDD VSS VREF EN IR IBC I1OUT I2OUT
 
 *---------------------------------------------------------------------------
-* Bias from IBC (4 nA). Unit PMOS W=1 L=8 (1 nA at tt); the diode is four
-* units so each unit copy carries IBC/4. Long L for output resistance.
-XMB0a IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB0b IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB0c IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB0d IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Bias from IBC (4 nA). Unit PMOS W=1.5 L=12 (1 nA at tt; W=1 L=8 and
+* W=1 L=6 fall in a bin whose ss card has a negative CLM parameter, which
+* ngspice rejects); the diode is four units so each unit copy carries IBC/4.
+* Long L for output resistance.
+XMB0a IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB0b IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB0c IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB0d IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * NMOS bias diode NB, fed by one unit (1 nA); unit NMOS W=1 L=8.
-XMB1p NB IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1p NB IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMB1n NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *---------------------------------------------------------------------------
@@ -46,8 +48,8 @@ XMR2 R2 IR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMC2 I2OUT PCAS R2 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Cascode gate: two stacked PMOS diodes at 1 nA put PCAS ~1.3 V below VDD,
 * leaving the mirror devices ~0.4 V of VSD.
-XMP1 PC1 PC1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 PCAS PCAS PC1 PC1 sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 PC1 PC1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP2 PCAS PCAS PC1 PC1 sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP3 PCAS NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *---------------------------------------------------------------------------
@@ -131,21 +133,21 @@ XF13 VSS V12 G13 G13 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.5
 XF14 VSS V13 G14 G14 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XF15 VSS V14 G15 G15 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XF16 VSS V15 G16 G16 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2 G2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3 G3 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS4 G4 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS5 G5 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6 G6 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS7 G7 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS8 G8 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS9 G9 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS10 G10 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS11 G11 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS12 G12 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS13 G13 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS14 G14 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS15 G15 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS16 G16 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2 G2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS3 G3 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS4 G4 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS5 G5 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS6 G6 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS7 G7 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS8 G8 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS9 G9 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS10 G10 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS11 G11 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS12 G12 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS13 G13 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS14 G14 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS15 G15 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XS16 G16 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 *---------------------------------------------------------------------------
 * Servo of the follower bias: replica follower XFR (gate at VSS, the same
@@ -153,7 +155,7 @@ XS16 G16 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2
 * VR up (too much current) -> PB up -> less current: VR is the non-inverting
 * input. PB's gate load (16 W=1 L=8 gates, ~1 pF) is the dominant pole.
 XFR VSS VSS VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSR VR PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSR VR PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XOS VDD VSS VR G1 PB IBC NB cgen_ota
 * PB off while held (HOLDB low pulls PB to VDD).
 XPUB PB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -164,7 +166,7 @@ XPUB PB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42
 * followers start at ~1 nA (the tt value) and the servo only trims PB by
 * the corner's share (up to ~0.1 V) instead of slewing it by ~0.8 V.
 * (Both held at VDD while held, see the hold below.)
-XPBD PBR PBR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPBD PBR PBR VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPBN PBR NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUR PBR HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCPB PBR PB sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -204,11 +206,14 @@ XPUP PREP HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.
 * Hold (HOLD high, HOLDB low) while EN is low or the bias has not started:
 * with nothing running, the deep n-well would leak (or, during a supply
 * ramp, couple) the stack nodes up towards VDD, and the followers, capped at
-* VDD, would then hold the upper devices off. Held, XHN pulls VN to VSS and
+* VDD, would then hold the upper devices off. Held, XHN pulls VN to VREF and
 * XH2..XH16 pull every follower output high, so every stack device is on and
-* the whole stack sits at VSS; PG, PREP, PB and PBR sit at VDD. XHN is long
-* and narrow: off, it leaks < 0.1 pA out of VN (VGS = 0, VDS = 128 mV).
-XHN VN HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the whole stack sits at or below VREF; PG, PREP, PB and PBR sit at VDD.
+* XHN ties VN to VREF, not to VSS: running, VN sits within the OTA's offset
+* of VREF, so the off switch has almost no VDS and leaks next to nothing
+* into the stack (to VSS it leaked ~0.1 nA out of VN at ff, 70 C, and moved
+* I2/I1 by 3 %).
+XHN VN HOLD VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XH2 G2 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XH3 G3 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XH4 G4 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -253,8 +258,8 @@ CWPG PG VSS 10f
 * Level shifts, 1 nA each; W=2 L=4 followers (own n-well at the source).
 XLP VSS INP SP SP sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLN VSS INN SN SN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCP SP PBI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCN SN PBI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP SP PBI VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCN SN PBI VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * Pair in weak inversion (gm = I/(n UT)), W=4 L=2; mirror load W=2 L=4.
 XM1 D1 SP T VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 OUT SN T VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -21,7 +21,8 @@ Command line:
         [--netlist build/celsius_logic.json]
 DIR holds convert.dat (wrdata with one time column: time ck1 ck2 tclk1
 tclk2 busy done imb1 ima1 idd iref), convert_code.txt (CODE DONE ERR) and
-logic_toggles.txt (the d_cosim wrapper's toggle record). Prints lock_ms,
+logic_toggles_window.txt (the d_cosim wrapper's toggle record over the
+conversion window). Prints lock_ms,
 code_error, tester_diff, power_nw and, for information, f1_hz, f2_hz,
 i2_i1, code, power_analog_nw, power_logic_nw. Exits 2 with a message when
 an input is missing or garbled or the conversion did not complete.
@@ -153,7 +154,7 @@ def logic_power_nw(folder, netlist, vdd):
     from celsius import logic_power as lp
     try:
         net = lp.read_netlist(netlist, "celsius_logic")
-        toggles = lp.read_toggles(os.path.join(folder, "logic_toggles.txt"))
+        toggles = lp.read_toggles(os.path.join(folder, "logic_toggles_window.txt"))
         liberty = lp.read_liberty(lp.DEFAULT_LIBERTY, {kind for _, kind, _ in net.cells})
         estimate = lp.estimate(liberty, net, toggles, vdd=vdd, slew_ns=0.1, load_pf=0.003, wire_pf=0.001,
                                exclude=("ck1", "ck2"))

@@ -20,6 +20,7 @@ From a whole-circuit run (bench line), the two ratios are the measured
 f2/f1 instead:
 
     python3 -m celsius.line FILE --lo LO.dat --hi HI.dat [--window 1e-3]
+        [--max-drift 0.2]
 
 FILE then gives ``vdd_lo vdd_hi ten ratio_10c ratio_60c`` (ten: the time
 at which EN rises, s) and no ratio_lo or ratio_hi; LO.dat and HI.dat are
@@ -32,13 +33,20 @@ time ck1 ck2). For each record and clock:
     lock        t_L - ten, t_L the start of the first period after which
                 every period to the end of the record is within 0.1 % of f
                 (1/period against f); the later of CK1 and CK2
+    drift       f2/f1 over the window's second half minus f2/f1 over its
+                first half, in C/V as the figure is: |drift / slope| / dV
 
-The window must begin after both locks, or the run is refused. Besides
-the figure it prints, for information, f1_hz, f2_hz, f2_f1 and lock_ms at
-each supply (suffixes _lo and _hi) and slope_per_c.
+The window must begin after both locks, and the drift stay within
+max-drift (C/V) at each supply: a ratio still settling by 0.1 % moves the
+figure by ~1 C/V, so lock alone does not make the figure. Otherwise the
+run is refused. Besides the figure it prints, for information, f1_hz,
+f2_hz, f2_f1, lock_ms and drift_c_per_v at each supply (suffixes _lo and
+_hi) and slope_per_c.
 
 It exits with status 2 and a message when a name is missing or repeated,
-a value or record is garbled, or a loop did not lock before the window.
+a value or record is garbled, the calibration points are not those of a
+running current generator (1 < ratio_10c < ratio_60c), or a loop did not
+lock and settle before the window.
 """
 
 import argparse
@@ -151,22 +159,34 @@ def lock_and_frequency(edge_times, t_end, window, band=LOCK_BAND):
     return float(used[off[-1] + 1]), float(f)
 
 
+def _frequency(edge_times, t_start, t_stop):
+    inside = edge_times[(edge_times >= t_start) & (edge_times <= t_stop)]
+    if inside.size < 3:
+        raise LineError(f"{inside.size} clock edges in [{t_start:g}, {t_stop:g}] s, fewer than 3")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
 def measure_run(record, vdd, ten, window):
-    """f1, f2, f2/f1 and the lock time (the later of the two) of one run."""
+    """f1, f2, f2/f1, the lock time (the later of the two) and the ratio's
+    drift (second half of the window minus first half) of one run."""
     t = record["time"]
     t_end = float(t[-1])
     if not 0 < window < t_end - ten:
         raise LineError(f"the window ({window:g} s) does not fit between EN ({ten:g} s) and the end ({t_end:g} s)")
     found = {}
+    halves = {}
+    t_mid = t_end - window / 2.0
     for name in ("ck1", "ck2"):
         times = edges.rising_edges(t, record[name], vdd / 2.0, vdd / 5.0)
         found[name] = lock_and_frequency(times, t_end, window)
+        halves[name] = (_frequency(times, t_end - window, t_mid), _frequency(times, t_mid, t_end))
     t_lock = max(found["ck1"][0], found["ck2"][0])
     if t_lock > t_end - window:
         raise LineError(f"at {vdd:g} V a loop locks only {(t_lock - ten) * 1e3:.3f} ms after EN, inside the "
                         f"averaging window (the last {window * 1e3:g} ms of {t_end * 1e3:g} ms)")
     f1, f2 = found["ck1"][1], found["ck2"][1]
-    return {"f1_hz": f1, "f2_hz": f2, "f2_f1": f2 / f1, "lock_ms": (t_lock - ten) * 1e3}
+    drift = halves["ck2"][1] / halves["ck1"][1] - halves["ck2"][0] / halves["ck1"][0]
+    return {"f1_hz": f1, "f2_hz": f2, "f2_f1": f2 / f1, "lock_ms": (t_lock - ten) * 1e3, "drift": drift}
 
 
 def main(argv=None):
@@ -178,6 +198,8 @@ def main(argv=None):
     parser.add_argument("--lo", help="record at vdd_lo: time ck1 ck2")
     parser.add_argument("--hi", help="record at vdd_hi: time ck1 ck2")
     parser.add_argument("--window", type=float, default=1e-3, help="averaging window at the end of each record, s")
+    parser.add_argument("--max-drift", type=float, default=0.2,
+                        help="largest drift of f2/f1 across the window at either supply, in C/V")
     args = parser.parse_args(args=sys.argv[1:] if argv is None else argv)
     if (args.lo is None) != (args.hi is None):
         parser.error("--lo and --hi go together")
@@ -187,19 +209,29 @@ def main(argv=None):
             v = read_values(args.values)
         else:
             v = read_values(args.values, RUN_NAMES)
-            if not math.isfinite(args.window):
-                raise LineError("the window is not finite")
+            if not (math.isfinite(args.window) and math.isfinite(args.max_drift) and args.max_drift > 0):
+                raise LineError("the window and max-drift must be finite, max-drift > 0")
             for side, path in (("lo", args.lo), ("hi", args.hi)):
                 run = measure_run(read_record(path), v[f"vdd_{side}"], v["ten"], args.window)
-                v[f"ratio_{side}"] = run["f2_f1"]
+                v[f"ratio_{side}"] = run.pop("f2_f1")
+                info[f"f2_f1_{side}"] = v[f"ratio_{side}"]
                 info.update({f"{name}_{side}": value for name, value in run.items()})
+        if not 1.0 < v["ratio_10c"] < v["ratio_60c"]:
+            raise LineError(f"ratio_10c = {v['ratio_10c']:g}, ratio_60c = {v['ratio_60c']:g}: I2/I1 must exceed 1 "
+                            "and rise with temperature (a current generator off or in a wrong state?)")
         s = slope_per_c(v["ratio_10c"], v["ratio_60c"])
         x = sensitivity_c_per_v(v["ratio_lo"], v["ratio_hi"], v["vdd_lo"], v["vdd_hi"], s)
+        for side in ("lo", "hi") if info else ():
+            drift = sensitivity_c_per_v(0.0, info.pop(f"drift_{side}"), v["vdd_lo"], v["vdd_hi"], s)
+            info[f"drift_c_per_v_{side}"] = drift
+            if drift > args.max_drift:
+                raise LineError(f"at {v[f'vdd_{side}']:g} V f2/f1 still drifts across the window by "
+                                f"{drift:.3g} C/V (more than {args.max_drift:g}): the loops have not settled")
     except (LineError, edges.WaveformError) as err:
         print(f"celsius.line: {err}", file=sys.stderr)
         return 2
     for side in ("lo", "hi"):
-        for name in ("f1_hz", "f2_hz", "f2_f1", "lock_ms"):
+        for name in ("f1_hz", "f2_hz", "f2_f1", "lock_ms", "drift_c_per_v"):
             key = f"{name}_{side}"
             if key in info:
                 print(f"{key} = {info[key]:.8g}")

@@ -79,16 +79,20 @@ TEN = 20e-6
 T_STOP = 2.6e-3
 
 
-def clock_edges(f, t_lock, t0=30e-6, slow=0.8):
+def clock_edges(f, t_lock, t0=30e-6, slow=0.8, drift=0.0):
     """Rising edges from t0: periods at slow * f until the edge at or after
-    t_lock (exactly known), then at f up to T_STOP. Returns (edges, lock edge)."""
+    t_lock (exactly known), then at f * (1 + drift * (t - t_lock) / 1 ms)
+    up to T_STOP. Returns (edges, lock edge)."""
     edges, t = [t0], t0
     while t < t_lock:
         t += 1.0 / (slow * f)
         edges.append(t)
     lock = t
-    while t + 1.0 / f < T_STOP - 1e-6:
-        t += 1.0 / f
+    while True:
+        step = 1.0 / (f * (1.0 + drift * (t - lock) / 1e-3))
+        if t + step >= T_STOP - 1e-6:
+            break
+        t += step
         edges.append(t)
     return np.array(edges), lock
 
@@ -113,7 +117,8 @@ def write_record(path, vdd, ck1, ck2):
     np.savetxt(path, np.column_stack((t, np.interp(t, t1, v1), np.interp(t, t2, v2))), fmt="%.12e")
 
 
-def run_files(tmp_path, f2_hi=75.15e3, lock=((0.5e-3, 0.8e-3), (0.6e-3, 0.4e-3)), values=None):
+def run_files(tmp_path, f2_hi=75.15e3, lock=((0.5e-3, 0.8e-3), (0.6e-3, 0.4e-3)), values=None, drift=0.0,
+              drift_side="hi"):
     """Values file and two records: f1 = 20 kHz, f2 = 75 kHz at 1.62 V and
     f2_hi at 1.98 V (75.15 kHz: ratio 3.7575, 2.0833 C/V with slope 0.01/C)."""
     folder = tmp_path
@@ -122,7 +127,7 @@ def run_files(tmp_path, f2_hi=75.15e3, lock=((0.5e-3, 0.8e-3), (0.6e-3, 0.4e-3))
                                             "ratio_10c = 3.6\nratio_60c = 4.1\n")
     for side, vdd, f2, (l1, l2) in (("lo", 1.62, 75e3, lock[0]), ("hi", 1.98, f2_hi, lock[1])):
         ck1, _ = clock_edges(20e3, l1)
-        ck2, _ = clock_edges(f2, l2)
+        ck2, _ = clock_edges(f2, l2, drift=drift if side == drift_side else 0.0)
         write_record(folder / f"line_{side}.dat", vdd, ck1, ck2)
     return [folder / "line_values.txt", "--lo", folder / "line_lo.dat", "--hi", folder / "line_hi.dat"]
 
@@ -144,6 +149,7 @@ def test_records_known_answer(tmp_path):
     assert got["f2_hz_hi"] == pytest.approx(75.15e3, rel=1e-7)
     assert got["f2_f1_hi"] == pytest.approx(3.7575, rel=1e-7)
     assert got["slope_per_c"] == pytest.approx(0.01, rel=1e-9)
+    assert abs(got["drift_c_per_v_lo"]) < 1e-4 and abs(got["drift_c_per_v_hi"]) < 1e-4
 
 
 def test_records_falling_ratio_same_figure(tmp_path):
@@ -169,6 +175,21 @@ def test_records_refuse_a_loop_locked_inside_the_window(tmp_path):
     assert out.returncode == 2 and "inside the averaging window" in out.stderr
 
 
+@pytest.mark.parametrize("side, vdd", [("lo", "1.62"), ("hi", "1.98")])
+def test_records_refuse_a_ratio_still_settling(tmp_path, side, vdd):
+    # f2 at one supply rises 0.04 %/ms after its lock: every period stays
+    # inside the 0.1 % lock band, but f2/f1 moves 0.02 % between the window's
+    # halves (0.5 ms apart), 0.21 C/V with the slope 0.01/C over 0.36 V
+    args = run_files(tmp_path, drift=4e-4, drift_side=side)
+    out = run(*args, "--max-drift", "0.25")
+    assert out.returncode == 0, out.stderr
+    got = printed(out.stdout)
+    assert got[f"drift_c_per_v_{side}"] == pytest.approx(0.2083, rel=0.05)
+    assert got[f"drift_c_per_v_{'hi' if side == 'lo' else 'lo'}"] < 1e-4
+    out = run(*args)
+    assert out.returncode == 2 and f"at {vdd} V f2/f1 still drifts" in out.stderr
+
+
 def test_records_refuse_bad_input(tmp_path):
     args = run_files(tmp_path)
     good = (tmp_path / "line_hi.dat").read_text()
@@ -192,3 +213,12 @@ def test_records_refuse_bad_values(tmp_path):
     assert out.returncode == 2 and "missing ten" in out.stderr
     out = run(*run_files(tmp_path, values=base.replace("ratio_60c = 4.1", "ratio_60c = ")))
     assert out.returncode == 2
+
+
+@pytest.mark.parametrize("r10, r60", [("4.1", "3.6"), ("-0.03", "4.1"), ("0.9", "4.1")])
+def test_command_refuses_a_generator_in_a_wrong_state(tmp_path, r10, r60):
+    bad = tmp_path / "bad.txt"
+    bad.write_text((CASES / "meas_line_values.txt").read_text()
+                   .replace("ratio_10c = 3.6", f"ratio_10c = {r10}").replace("ratio_60c = 4.1", f"ratio_60c = {r60}"))
+    out = run(bad)
+    assert out.returncode == 2 and "rise with temperature" in out.stderr

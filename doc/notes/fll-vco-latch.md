@@ -18,8 +18,10 @@ Pair k is reset by T_k only once the other latch output is high, and S_k is
 10x weaker than N_k, so a_kn stays high until the latch has settled. A series
 NMOS pair (a1n, a2n) on B2 breaks the both-fired state if it ever occurs.
 
-**Open.** The both-low balanced latch state was still met once in a two-loop
-run at the ring-2 rate (4.5 ms, after the halves were made equal); lengthening
+**Open.** The balanced latch state (Q1 = Q2 = 0.81 V, 53 µA) is still met in
+the two-loop run at tt (benches fll_pair, after the halves were made equal and
+the breaker added): ring 2's core stops at 1.5 ms, and ring 1's frequency
+wanders by +-10 % over 0.4 ms windows in the same run; lengthening
 T_k and S_k (L=2) to widen the set pulse made the simulation crawl (tiny
 steps) and was undone. A latch with a deliberate imbalance, or a set input that
 is held until the opposite output is high (an SR latch with acknowledge), is

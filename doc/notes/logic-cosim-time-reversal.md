@@ -28,4 +28,6 @@ their 1 ps timescale. d_cosim's own notice "XSPICE time is behind vtime" (no
 with the 1 ps logic. Demonstration deck: no time-reversal line (13 of
 d_cosim's notices); code 241 against 64*f2/f1 = 240.96 as before; BUSY rises
 at 2.198271 ms (was 2.198269 ms), DONE at 5.921418 ms (was 5.921413 ms).
-Convert deck (same cells, 1 ps against 10 ns): RESULT.
+Convert deck with the 10 ns logic (the analog cells as they stood then): no
+time-reversal line and no line starting with `Error` (164 before), 345 of
+d_cosim's notices; code 257, DONE high, ERR low.
