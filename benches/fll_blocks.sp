@@ -8,16 +8,13 @@
 *   vco: f at two VC values per ring; VC at f_lock by log interpolation and
 *        k_vco = f_lock ln(f_b/f_a)/(VC_b - VC_a) (Hz/V), f over 4 or 8 periods
 *   f_lock: I1, I2 / (C_SC VREF) at the nominal 3.2 nA and 12.0 nA
-*   c_in, c_out, c_sc: the kit MIM values drawn in cfc and scr
-* Corner: edit the .lib line, .temp and VDDV (tt 27 1.8; ss 0 1.62; ff 70 1.98).
-* The two VC points per ring are set for tt (0.27/0.31, 0.28/0.32 V); at ss
-* 0 C they give no oscillation within the run and must move up (open).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/cells/famp.spice
-.include /work/main/cells/vco.spice
-.temp 27
-.option method=gear reltol=1e-4 abstol=1e-15
-.param VDDV=1.8 VOUT=0.29 VCV=0.29 WS=1.68
+*   c_in, c_out, c_sc, c_vc: the kit MIM values drawn in cfc and scr
+* The corner (models, temperature, vdd) comes from the sign-off header that
+* benches/fll_loop.sh puts in front of this body, with the cells famp and vco.
+* VC points per ring: 0.27 and 0.33 V, around the lock points (0.29-0.30 V
+* at tt); the vco's exponential law carries K to the lock frequency.
+.option method=gear
+.param VDDV={vdd} VOUT=0.29 VCV=0.29 WS=1.68
 Vdd vdd 0 {VDDV}
 Ven en 0 {VDDV}
 Vref inn 0 0.128
@@ -46,7 +43,7 @@ XV vdd 0 vc ven ck vco ws={WS}
 Ck ck 0 15f
 .control
 * every figure is kept in a string variable (set): vectors die with their plot
-let csc = 2e-15*25.0*25.0
+let csc = 2e-15*24.85*24.85
 set csc = $&csc
 set flock1 = $&csc
 let flock1 = 3.2e-9/(csc*0.128)
@@ -67,45 +64,45 @@ let grep = 1e-12/zrep
 set a0 = $&a0
 set gm = $&gm
 set grep = $&grep
-* ---- vco: two VC points per ring (ring 1 0.27/0.31 V, ring 2 0.28/0.32 V) ----
+* ---- vco: two VC points per ring, 0.27 and 0.33 V ----
 alterparam WS=1.68
 alterparam VCV=0.27
 reset
-tran 20n 700u 0 200n
+tran 0.1u 1.5m 0 1u
 meas tran ta when v(ck)=0.9 rise=3
 meas tran tb when v(ck)=0.9 rise=7
 let fx = 4/(tb - ta)
 set f1a = $&fx
-alterparam VCV=0.31
+alterparam VCV=0.33
 reset
-tran 20n 700u 0 200n
+tran 0.1u 1.5m 0 1u
 meas tran ta when v(ck)=0.9 rise=3
 meas tran tb when v(ck)=0.9 rise=7
 let fx = 4/(tb - ta)
 set f1b = $&fx
 alterparam WS=6.3
-alterparam VCV=0.28
+alterparam VCV=0.27
 reset
-tran 20n 700u 0 200n
+tran 0.1u 1.5m 0 1u
 meas tran ta when v(ck)=0.9 rise=3
 meas tran tb when v(ck)=0.9 rise=11
 let fx = 8/(tb - ta)
 set f2a = $&fx
-alterparam VCV=0.32
+alterparam VCV=0.33
 reset
-tran 20n 700u 0 200n
+tran 0.1u 1.5m 0 1u
 meas tran ta when v(ck)=0.9 rise=3
 meas tran tb when v(ck)=0.9 rise=11
 let fx = 8/(tb - ta)
 set f2b = $&fx
-let kv1 = ln($f1b/$f1a)/0.04
-let kv2 = ln($f2b/$f2a)/0.04
+let kv1 = ln($f1b/$f1a)/0.06
+let kv2 = ln($f2b/$f2a)/0.06
 let vcl1 = 0.27 + ln($flock1/$f1a)/kv1
-let vcl2 = 0.28 + ln($flock2/$f2a)/kv2
+let vcl2 = 0.27 + ln($flock2/$f2a)/kv2
 let kvco1 = $flock1*kv1
 let kvco2 = $flock2*kv2
-let cin = 2e-15*31.62*31.62
-let cout = 2e-15*35.36*35.36
+let cin = 2e-15*44.7*44.7
+let cout = 2e-15*35.21*35.21
 * figures
 echo "gm = $gm" > fll_blocks.txt
 echo "a0 = $a0" >> fll_blocks.txt
@@ -114,7 +111,7 @@ echo "c_out = $&cout" >> fll_blocks.txt
 echo "c_in = $&cin" >> fll_blocks.txt
 echo "c_sc = $csc" >> fll_blocks.txt
 echo "vref = 0.128" >> fll_blocks.txt
-echo "c_vc = 2e-14" >> fll_blocks.txt
+echo "c_vc = 4.05e-13" >> fll_blocks.txt
 echo "k_vco_1 = $&kvco1" >> fll_blocks.txt
 echo "f_lock_1 = $flock1" >> fll_blocks.txt
 echo "k_vco_2 = $&kvco2" >> fll_blocks.txt

@@ -2,10 +2,13 @@
 
 From the transient record of the convert deck:
 
-    lock time   t_L - t_EN, where t_L is the start of the first period of a
-                clock after which every period up to the end of the counting
-                window has a frequency within 0.1 % of the window's mean
-                frequency; the later of CK1 and CK2.
+    lock time   t_L - t_EN, where t_L is the start of the first window of
+                16 periods of a clock after which every such window (moving
+                by one period) up to the end of the counting window has a mean
+                frequency within 0.1 % of the counting window's mean
+                frequency; the later of CK1 and CK2. A clock that is never
+                inside the band gives lock_ms = nan (a failed row, with the
+                reason on stderr).
     code error  CODE - N * <I(MB1)> / <I(MA1)>, both currents averaged over
                 the conversion (BUSY rising to DONE rising).
     tester diff the tester's own count minus CODE: rising edges of TCLK2
@@ -29,6 +32,7 @@ an input is missing or garbled or the conversion did not complete.
 """
 
 import argparse
+import math
 import os
 import sys
 
@@ -68,34 +72,26 @@ def read_code(path):
     return int(code), done > 0.5, err > 0.5
 
 
-def lock_time(times, t_end, band=LOCK_BAND):
-    """Start of the first period after which every period up to t_end stays
-    within band of the mean frequency of the periods that end by t_end and
-    start at or after the window start given as times[0] (edge times)."""
-    times = np.asarray(times, dtype=float)
-    if times.size < 4:
-        raise ConvertError("fewer than four clock edges: the loop did not run")
-    periods = np.diff(times)
-    return periods
+LOCK_PERIODS = 16
 
 
-def locked_since(edge_times, window_start, window_end, band=LOCK_BAND):
-    """(lock time, mean frequency in the window) for one clock's rising edges."""
+def locked_since(edge_times, window_start, window_end, band=LOCK_BAND, periods=LOCK_PERIODS):
+    """(lock time or None, mean frequency in the window) for one clock's rising edges."""
     edge_times = np.asarray(edge_times, dtype=float)
     inside = edge_times[(edge_times >= window_start) & (edge_times <= window_end)]
     if inside.size < 3:
         raise ConvertError("fewer than three clock edges inside the counting window")
     f_final = (inside.size - 1) / (inside[-1] - inside[0])
     used = edge_times[edge_times <= window_end]
-    if used.size < 3:
-        raise ConvertError("fewer than three clock edges before the end of the window")
-    f = 1.0 / np.diff(used)
+    if used.size < periods + 2:
+        raise ConvertError(f"fewer than {periods + 2} clock edges before the end of the window")
+    f = periods / (used[periods:] - used[:-periods])  # window k starts at used[k]
     bad = np.nonzero(np.abs(f / f_final - 1.0) > band)[0]
     if bad.size == 0:
         return float(used[0]), f_final
-    k = bad[-1] + 1  # the first period after the last one outside the band starts at used[k]
-    if k >= used.size - 1:
-        raise ConvertError("the last period of the window is outside the lock band: the loop never locked")
+    k = bad[-1] + 1
+    if k >= f.size:
+        return None, f_final
     return float(used[k]), f_final
 
 
@@ -128,7 +124,10 @@ def measure(record, code, vdd, vref, t_en, n):
     for name in ("ck1", "ck2"):
         times = edges.rising_edges(t, record[name], threshold, hysteresis)
         since, f_final = locked_since(times, t_busy, t_done)
-        lock.append(since - t_en)
+        if since is None:
+            print(f"celsius.convert: {name} never stays within {LOCK_BAND:.1%} of its final frequency "
+                  f"over {LOCK_PERIODS} periods before the end of the conversion", file=sys.stderr)
+        lock.append(math.nan if since is None else since - t_en)
         freq.append(f_final)
     i2 = edges.average(t, record["imb1"], t_busy, t_done)
     i1 = edges.average(t, record["ima1"], t_busy, t_done)
@@ -138,7 +137,7 @@ def measure(record, code, vdd, vref, t_en, n):
     tester = tester_count(t, record["tclk1"], record["tclk2"], threshold, hysteresis, t_busy, n)
     power = edges.average(t, record["idd"], t_busy, t_done) * vdd + edges.average(t, record["iref"], t_busy, t_done) * vref
     return {
-        "lock_ms": max(lock) * 1e3,
+        "lock_ms": (math.nan if any(map(math.isnan, lock)) else max(lock)) * 1e3,
         "code_error": code - n * ratio,
         "tester_diff": tester - code,
         "power_analog_nw": power * 1e9,

@@ -1,0 +1,23 @@
+#!/bin/sh
+# fll_loop: phase margin of each frequency-locked loop at the sign-off corner,
+# on the sampled-data model of celsius.fll (V_IN- pole, half-period delay),
+# from block figures that benches/fll_blocks.sp measures on famp and vco at
+# that corner. Prints pm_deg once per loop. Fails when a simulation fails,
+# a measure finds nothing, or a figure is missing.
+set -eu
+dir="$SIGNOFF_DIR"
+deck="$dir/fll_blocks_run.sp"
+{
+  echo "* fll_blocks at corner $SIGNOFF_CORNER"
+  cat "$SIGNOFF_HEADER"
+  echo ".include \"$SIGNOFF_NETLIST\""
+  grep -v '^\.end *$' benches/fll_blocks.sp | sed '1d'
+  echo ".end"
+} > "$deck"
+(cd "$dir" && ngspice -b "$deck" > fll_blocks_run.log 2>&1) || { echo "fll_loop: ngspice failed, see $dir/fll_blocks_run.log" >&2; exit 1; }
+if grep -Eq '^(Error|error)|failed!|out of interval' "$dir/fll_blocks_run.log"; then
+  echo "fll_loop: a simulation or measure failed:" >&2
+  grep -E '^(Error|error)|failed!|out of interval' "$dir/fll_blocks_run.log" | head -5 >&2
+  exit 1
+fi
+python3 -m celsius.fll "$dir/fll_blocks.txt"
