@@ -106,12 +106,17 @@ Ctclk2 tclk2 0 10f
 * Gear integration: the trapezoidal rule rings in the current of a source
 * that holds a capacitive node after a step (an artefact of +-25 nA seen on
 * the output holders), which Gear damps.
-.option method=gear
+* KLU and ngspice's default reltol (1e-3, against the project's 1e-4): with
+* the logic in d_cosim the run advanced 0.08 ms of circuit time per CPU
+* minute; KLU gave 0.13, KLU with reltol 1e-3 0.45 (tt, first 0.3 ms). At
+* 1e-3 the voltages are still resolved to 1 uV + 0.1 % (8 uV on VD1) and the
+* currents to 1 pA + 0.1 %.
+.option method=gear klu reltol=1e-3
 .control
 save ck1 ck2 tclk1 tclk2 busy done err c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 save vdd#branch vref#branch
 save @m.xip.xgen.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xip.xgen.xma1.msky130_fd_pr__nfet_01v8[id]
-tran 0.5u 7.5m 0 1u
+tran 0.5u 8m 0 1u
 let last = length(time) - 1
 let code = 0
 let code = code + 32768*(c15[last] gt 0.9) + 16384*(c14[last] gt 0.9)

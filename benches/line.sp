@@ -21,11 +21,13 @@
 *
 * Files in the run folder: line_lo.dat and line_hi.dat (time ck1 ck2) and
 * line_values.txt (vdd_lo, vdd_hi, ten, ratio_10c, ratio_60c). The post
-* script (celsius.line, --window 0.55e-3) finds f1 and f2 over the last
-* 0.55 ms of each run, checks that both loops locked before it and that
-* f2/f1 no longer drifts across it, and prints sensitivity_c_per_v, and for
-* information f1, f2, f2/f1, the lock time and the drift at each supply.
-* CPU: each transient is the whole core for 2.6 ms, most of the deck's time.
+* script (celsius.line) finds f1 and f2 over the last millisecond of each
+* run, checks that both loops locked before it and that f2/f1 no longer
+* drifts across it, and prints sensitivity_c_per_v, and for information f1,
+* f2, f2/f1, the lock time and the drift at each supply. The window is long
+* because the loops' periods vary by a few percent period to period: its
+* mean f2/f1 must hold to ~0.02 % (0.2 C/V). CPU: each transient is the
+* whole core for 3.05 ms, nearly all of the deck's time.
 .include ../cells/nbias.spice
 .include ../cells/cgen.spice
 .include ../cells/famp.spice
@@ -74,17 +76,17 @@ Xcs vdds 0 vrefs ens irs ibcs i1o i2o cgen
 .control
 set wr_singlescale
 option numdgt=10
-* A at 1.62 V, then at 1.98 V: 2.6 ms each, so that the averaging window
-* (the last 0.55 ms) opens 2.03 ms after EN, past the lock row's 2 ms
+* A at 1.62 V, then at 1.98 V: 3.05 ms each, so that the averaging window
+* (the last 1 ms) opens 2.03 ms after EN, past the lock row's 2 ms
 save ck1 ck2
-tran 1u 2.6m 0 1u
+tran 1u 3.05m 0 1u
 wrdata line_lo.dat ck1 ck2
 echo "vdd_lo = $&vsup_now" > line_values.txt
 echo "ten = $&ten_now" >> line_values.txt
 alterparam vsup=1.98
 reset
 save ck1 ck2
-tran 1u 2.6m 0 1u
+tran 1u 3.05m 0 1u
 wrdata line_hi.dat ck1 ck2
 echo "vdd_hi = $&vsup_now" >> line_values.txt
 * B at 10 C and 60 C, A unpowered; the current that cgen sources into a pin

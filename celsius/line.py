@@ -30,9 +30,10 @@ time ck1 ck2). For each record and clock:
     edges       rising edges through vdd/2 with vdd/5 of hysteresis
     f           (n - 1) / (t_n - t_1) over the n edges in the last
                 ``window`` seconds of the record
-    lock        t_L - ten, t_L the start of the first period after which
-                every period to the end of the record is within 0.1 % of f
-                (1/period against f); the later of CK1 and CK2
+    lock        t_L - ten, t_L the start of the first window of 16 periods
+                after which every such window (moving by one period) to the
+                end of the record has a mean frequency within 0.1 % of f;
+                the later of CK1 and CK2 (the lock row's definition)
     drift       f2/f1 over the window's second half minus f2/f1 over its
                 first half, in C/V as the figure is: |drift / slope| / dV
 
@@ -63,6 +64,7 @@ RUN_NAMES = ("vdd_lo", "vdd_hi", "ten", "ratio_10c", "ratio_60c")
 KNOWN = NAMES + ("ten",)
 COLUMNS = ("time", "ck1", "ck2")
 LOCK_BAND = 1e-3
+LOCK_PERIODS = 16
 
 
 class LineError(ValueError):
@@ -143,19 +145,25 @@ def read_record(path):
     return {name: data[:, k] for k, name in enumerate(COLUMNS)}
 
 
-def lock_and_frequency(edge_times, t_end, window, band=LOCK_BAND):
+def lock_and_frequency(edge_times, t_end, window, band=LOCK_BAND, periods=LOCK_PERIODS):
     """(t_L, f) of one clock: f over the edges in [t_end - window, t_end],
-    t_L the start of the first period after which every period to t_end
-    is within band of f."""
+    t_L the start of the first window of `periods` periods after which every
+    such window (moving by one period) to t_end has a mean frequency within
+    band of f; t_L is None when the last such window is outside the band."""
     edge_times = np.asarray(edge_times, dtype=float)
     used = edge_times[edge_times <= t_end]
     inside = used[used >= t_end - window]
     if inside.size < 3:
         raise LineError(f"{inside.size} clock edges in the last {window:g} s: the loop did not run")
+    if used.size < periods + 2:
+        raise LineError(f"{used.size} clock edges in the record, fewer than {periods + 2}")
     f = (inside.size - 1) / (inside[-1] - inside[0])
-    off = np.nonzero(np.abs(1.0 / np.diff(used) / f - 1.0) > band)[0]
+    mean = periods / (used[periods:] - used[:-periods])  # window k starts at used[k]
+    off = np.nonzero(np.abs(mean / f - 1.0) > band)[0]
     if off.size == 0:
         return float(used[0]), float(f)
+    if off[-1] == mean.size - 1:
+        return None, float(f)
     return float(used[off[-1] + 1]), float(f)
 
 
@@ -179,11 +187,16 @@ def measure_run(record, vdd, ten, window):
     for name in ("ck1", "ck2"):
         times = edges.rising_edges(t, record[name], vdd / 2.0, vdd / 5.0)
         found[name] = lock_and_frequency(times, t_end, window)
+        if found[name][0] is None:
+            raise LineError(f"at {vdd:g} V {name.upper()} never settles: its last {LOCK_PERIODS}-period window "
+                            f"is outside the {LOCK_BAND:.1%} band around its mean frequency over the last "
+                            f"{window * 1e3:g} ms")
         halves[name] = (_frequency(times, t_end - window, t_mid), _frequency(times, t_mid, t_end))
     t_lock = max(found["ck1"][0], found["ck2"][0])
     if t_lock > t_end - window:
-        raise LineError(f"at {vdd:g} V a loop locks only {(t_lock - ten) * 1e3:.3f} ms after EN, inside the "
-                        f"averaging window (the last {window * 1e3:g} ms of {t_end * 1e3:g} ms)")
+        raise LineError(f"at {vdd:g} V a loop is not locked before the averaging window (the last "
+                        f"{window * 1e3:g} ms of {t_end * 1e3:g} ms): its last {LOCK_PERIODS}-period window outside "
+                        f"the {LOCK_BAND:.1%} band starts {(t_lock - ten) * 1e3:.3f} ms after EN")
     f1, f2 = found["ck1"][1], found["ck2"][1]
     drift = halves["ck2"][1] / halves["ck1"][1] - halves["ck2"][0] / halves["ck1"][0]
     return {"f1_hz": f1, "f2_hz": f2, "f2_f1": f2 / f1, "lock_ms": (t_lock - ten) * 1e3, "drift": drift}

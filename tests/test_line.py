@@ -118,16 +118,16 @@ def write_record(path, vdd, ck1, ck2):
 
 
 def run_files(tmp_path, f2_hi=75.15e3, lock=((0.5e-3, 0.8e-3), (0.6e-3, 0.4e-3)), values=None, drift=0.0,
-              drift_side="hi"):
+              drift_side="hi", slow=0.8):
     """Values file and two records: f1 = 20 kHz, f2 = 75 kHz at 1.62 V and
     f2_hi at 1.98 V (75.15 kHz: ratio 3.7575, 2.0833 C/V with slope 0.01/C)."""
     folder = tmp_path
     (folder / "line_values.txt").write_text(values if values is not None else
-                                            "vdd_lo = 1.62\nvdd_hi = 1.98\nten = 20e-6\n"
+                                            "vdd_lo = 1.62\nten = 2E-05\nvdd_hi = 1.98\n"  # as the deck echoes them
                                             "ratio_10c = 3.6\nratio_60c = 4.1\n")
     for side, vdd, f2, (l1, l2) in (("lo", 1.62, 75e3, lock[0]), ("hi", 1.98, f2_hi, lock[1])):
-        ck1, _ = clock_edges(20e3, l1)
-        ck2, _ = clock_edges(f2, l2, drift=drift if side == drift_side else 0.0)
+        ck1, _ = clock_edges(20e3, l1, slow=slow)
+        ck2, _ = clock_edges(f2, l2, slow=slow, drift=drift if side == drift_side else 0.0)
         write_record(folder / f"line_{side}.dat", vdd, ck1, ck2)
     return [folder / "line_values.txt", "--lo", folder / "line_lo.dat", "--hi", folder / "line_hi.dat"]
 
@@ -171,8 +171,10 @@ def test_records_lock_is_the_later_clock(tmp_path, lock):
 
 
 def test_records_refuse_a_loop_locked_inside_the_window(tmp_path):
-    out = run(*run_files(tmp_path, lock=((0.5e-3, 0.5e-3), (0.5e-3, 1.9e-3))))
-    assert out.returncode == 2 and "inside the averaging window" in out.stderr
+    # CK2 at 1.98 V runs 3 % slow up to 1.62 ms, inside the last millisecond
+    # (from 1.6 ms); its 16-period windows reach the band only after that
+    out = run(*run_files(tmp_path, lock=((0.5e-3, 0.5e-3), (0.5e-3, 1.62e-3)), slow=0.97))
+    assert out.returncode == 2 and "not locked before the averaging window" in out.stderr
 
 
 @pytest.mark.parametrize("side, vdd", [("lo", "1.62"), ("hi", "1.98")])
@@ -188,6 +190,13 @@ def test_records_refuse_a_ratio_still_settling(tmp_path, side, vdd):
     assert got[f"drift_c_per_v_{'hi' if side == 'lo' else 'lo'}"] < 1e-4
     out = run(*args)
     assert out.returncode == 2 and f"at {vdd} V f2/f1 still drifts" in out.stderr
+
+
+def test_records_refuse_a_clock_that_never_settles(tmp_path):
+    # f2 at 1.98 V rises 0.5 %/ms to the end: its last 16-period window lies
+    # 0.2 % above the mean of the last millisecond
+    out = run(*run_files(tmp_path, drift=5e-3))
+    assert out.returncode == 2 and "at 1.98 V CK2 never settles" in out.stderr
 
 
 def test_records_refuse_bad_input(tmp_path):
