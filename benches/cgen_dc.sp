@@ -2,7 +2,7 @@
 *
 * nbias biases cgen as in the whole circuit. I1OUT and I2OUT are held at
 * VREF, as the frequency-locked loops hold their inputs. One DC sweep of
-* temperature, 0..70 C in 10 C steps.
+* temperature, 70..0 C in 10 C steps.
 * Prints vd1_mv at each temperature (each judged), and the post script
 * prints tc_ppm (box method over 0..70 C) and cal_error_c at each
 * temperature: the error of I2OUT/I1OUT after a line through 10 and 60 C.
@@ -20,15 +20,22 @@ Cref vref 0 1p
 * Output pins held at VREF (the loops' input level); the sources read the currents.
 V1o i1o 0 0.128
 V2o i2o 0 0.128
-* The famp bias outputs of nbias, loaded as the famps load them (PMOS diodes).
-XLF1 ibf1 ibf1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF2 ibf2 ibf2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The famp bias outputs of nbias, loaded as the famps load them (a PMOS
+* diode of two W=1 L=4 units, as one W=2 L=4).
+XLF1 ibf1 ibf1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLF2 ibf2 ibf2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Xb vdd 0 en ir ibc ibf1 ibf2 nbias
 Xc vdd 0 vref en ir ibc i1o i2o cgen
 
+* DC tolerances for nA currents: ngspice's default abstol (1 pA) is 3e-4 of
+* I1 and left I2/I1 jittering by ~2 C after calibration at ss_cold; the
+* sweep starts at 70 C and walks down, because the operating point at 0 C,
+* ss, 1.62 V failed to converge from scratch (a DC sweep walks each point
+* from the last).
+.option abstol=1e-15 reltol=1e-6 vntol=1e-9
 .control
-dc temp 0 70 10
+dc temp 70 0 -10
 let vd1 = v(xc.v1) * 1000
 * Current sourced by cgen into a pin flows into the + node of its source.
 let i1 = i(V1o)

@@ -21,8 +21,8 @@ Rref vref0 vref 10k
 Cref vref 0 1p
 V1o i1o 0 0.128
 V2o i2o 0 0.128
-XLF1 ibf1 ibf1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF2 ibf2 ibf2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLF1 ibf1 ibf1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLF2 ibf2 ibf2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xb vdd 0 en ir ibc ibf1 ibf2 nbias
 Xc vdd 0 vref en ir ibc i1o i2o cgen
 * AC test current into G1 for the servo loop (zero in the first sweep).

@@ -6,9 +6,9 @@
 *    ramps from 0 in 10 us with EN low, so that the initial operating point
 *    is the trivial one; EN rises at 20 us through 1 kohm with a 1 ns edge
 *    and follows the supply; VREF is 128 mV through 10 kohm with 1 pF at
-*    the pin. CK1 and CK2 carry
-*    the logic's clock inputs as an estimated 15 fF each (six standard-cell
-*    inputs and their wire). Each run writes its CK1 and CK2 record.
+*    the pin. CK1 and CK2 carry the logic's clock inputs as an estimated
+*    15 fF each (six standard-cell inputs and their wire). Each run writes
+*    its CK1 and CK2 record.
 * B. The calibration slope: a separate nbias + cgen at the corner's supply,
 *    I1OUT and I2OUT held at VREF by voltage sources (the level the loops
 *    hold them at), at 10 C and 60 C, after the transients of A so that
@@ -38,7 +38,9 @@
 .param vdd=1.8
 * gear, as in the project's other transient benches: trapezoidal steps ring
 * in the currents of the sources that hold I1OUT and I2OUT
-.option method=gear
+* KLU and ngspice's default reltol (1e-3), as in the convert bench, for run
+* time: the whole core advanced ~0.17 ms per CPU minute at reltol 1e-4.
+.option method=gear klu reltol=1e-3
 * vsup: the supply of A under test; 0 while B is measured. bon: B's supply
 * on (1) or off (0). B is off during the transients: powered, it would add
 * ~60 % to their CPU time, unpowered ~12 %.
@@ -68,8 +70,8 @@ Crefs vrefs 0 1p
 V1o i1o 0 0.128
 V2o i2o 0 0.128
 * the famp bias outputs loaded as the famps load them (PMOS diodes)
-XLF1 ibf1 ibf1 vdds vdds sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF2 ibf2 ibf2 vdds vdds sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLF1 ibf1 ibf1 vdds vdds sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLF2 ibf2 ibf2 vdds vdds sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbs vdds 0 ens irs ibcs ibf1 ibf2 nbias
 Xcs vdds 0 vrefs ens irs ibcs i1o i2o cgen
 

@@ -15,8 +15,8 @@
 Vref vref0 0 0.128
 Rref vref0 vref 10k
 Cref vref 0 1p
-XLFa ibf ibf vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLFb ibfb ibfb vddb vddb sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLFa ibf ibf vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLFb ibfb ibfb vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * A: supply ramp with EN high.
 Vdda vdda 0 pwl(0 0 10u {vdd})

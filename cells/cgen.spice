@@ -115,24 +115,29 @@ XDD16 I1OUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=78e-12 perim=38
 
 *---------------------------------------------------------------------------
 * Gate drive for levels 2..16: lvt PMOS source followers (own n-well at the
-* source), gate at V_(k-1), source G_k, drain VSS, ~1 nA each from a PMOS
+* source), gate at V_(k-1), source G_k, drain FD, ~1 nA each from a PMOS
 * source on the servoed bias PB. W=1 L=20: VSG ~0.37 V at ~1 nA matches VG
 * at tt; the area (20 um2) keeps each level's share of the VD1 spread small.
-XF2 VSS V1 G2 G2 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF3 VSS V2 G3 G3 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF4 VSS V3 G4 G4 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF5 VSS V4 G5 G5 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF6 VSS V5 G6 G6 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF7 VSS V6 G7 G7 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF8 VSS V7 G8 G8 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF9 VSS V8 G9 G9 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF10 VSS V9 G10 G10 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF11 VSS V10 G11 G11 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF12 VSS V11 G12 G12 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF13 VSS V12 G13 G13 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF14 VSS V13 G14 G14 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF15 VSS V14 G15 G15 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF16 VSS V15 G16 G16 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF2 FD V1 G2 G2 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF3 FD V2 G3 G3 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF4 FD V3 G4 G4 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF5 FD V4 G5 G5 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF6 FD V5 G6 G6 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF7 FD V6 G7 G7 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF8 FD V7 G8 G8 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF9 FD V8 G9 G9 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF10 FD V9 G10 G10 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF11 FD V10 G11 G11 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF12 FD V11 G12 G12 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF13 FD V12 G13 G13 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF14 FD V13 G14 G14 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF15 FD V14 G15 G15 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF16 FD V15 G16 G16 sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The followers' drains return to VSS through XFD, open while held: held,
+* XH2..XH16 pull every G_k to VDD, and with their drains at VSS the
+* followers (VSG ~1.7 V) drew ~1.7 uA each from the holds: 25 uA with EN
+* low.
+XFD FD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2 G2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XS3 G3 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XS4 G4 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -156,7 +161,7 @@ XS16 G16 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58
 * input. PB's gate load (16 W=1 L=8 gates, ~1 pF) is the dominant pole.
 XFR VSS VSS VR VR sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSR VR PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XOS VDD VSS VR G1 PB IBC NB cgen_ota
+XOS VDD VSS VR G1 PB IBC NB cgen_otal
 * PB off while held (HOLDB low pulls PB to VDD).
 XPUB PB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * PB preset at EN, as PG is (review R2): C_PB (MIM 22 x 22 um, ~1 pF) from PB
@@ -229,11 +234,16 @@ XH13 G13 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.4
 XH14 G14 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XH15 G15 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XH16 G16 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Bias detector: BOK rises once nbias pulls IBC down (XBK1, four units' width
-* against the 1 nA NB unit XBK2). At power-up every node starts at VSS, so
+* Bias detector: BOK rises once nbias pulls IBC down (XBK1, W/L four times a
+* bias unit's, ~4 nA, against the 1 nA NB unit XBK2; small, so that little
+* of the supply ramp couples through it). At power-up every node starts at VSS, so
 * BOK is low until the bias runs, even with EN tied high.
-XBK1 BOK IBC VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBK1 BOK IBC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBK2 BOK NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* C_BOK (MIM 5 x 5 um, ~50 fF): keeps BOK low through a supply ramp, which
+* the capacitance of a W=4 L=8 XBK1 coupled up with VDD (bench startup,
+* ss_cold: BOK at 0.86 V after 12 us, no hold, and the stack stuck high).
+XCBK BOK VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 * HOLD = NAND(EN, BOK); HOLDB = NOT HOLD.
 XHA1 HOLD EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHA2 HOLD BOK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -268,3 +278,24 @@ XM4 OUT D1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 * Tail: two NMOS units' width, 2 nA (slew of the loop capacitors at start-up).
 XM5 T NBI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends cgen_ota
+
+*---------------------------------------------------------------------------
+* cgen_otal: cgen_ota with lvt level-shift followers, for the servo, whose
+* inputs (G1, VR) sit at 0.29-0.42 V over the corners. With cgen_ota's
+* pfet_01v8 followers the pair's drain was 0.07 V above its source at ss,
+* 0 C, 1.62 V: the servo lost its gain and VD1 rose to 8.35 mV.
+.subckt cgen_otal VDD VSS INP INN OUT PBI NBI
+* Level shifts, 1 nA each; lvt W=2 L=4 followers (own n-well at the
+* source): ~0.3 V less shift than cgen_ota's, for inputs near 0.3-0.42 V.
+XLP VSS INP SP SP sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLN VSS INN SN SN sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCP SP PBI VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCN SN PBI VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Pair in weak inversion (gm = I/(n UT)), W=4 L=2; mirror load W=2 L=4.
+XM1 D1 SP T VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 OUT SN T VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 OUT D1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Tail: two NMOS units' width, 2 nA (slew of the loop capacitors at start-up).
+XM5 T NBI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends cgen_otal

@@ -47,18 +47,20 @@ XMPD PD VP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 
 XMQA G  CP PA  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQC H  CP PC  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQD VP CP PD  VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Cascode bias CP: a PMOS diode of 8 x W=1 L=20 in series (~5x the
-* mirror's current density, at ~0.1 nA) fed by 2 x W=0.6 L=8 in series at
+* Cascode bias CP: a PMOS diode of 8 x W=1.5 L=20 in series (~3x the
+* mirror's current density, at ~0.1 nA; W=1 L=20 falls where the kit's ss
+* card has a negative CLM parameter, which ngspice rejects at ss), fed by
+* 2 x W=0.6 L=8 in series at
 * gate H. This node settles last after a kick: its current and its small
 * load on H are a compromise between the two.
-XMB1 CP CP CB1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2 CB1 CP CB2 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB3 CB2 CP CB3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB4 CB3 CP CB4 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB5 CB4 CP CB5 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB6 CB5 CP CB6 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB7 CB6 CP CB7 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB8 CB7 CP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1 CP CP CB1 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB2 CB1 CP CB2 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB3 CB2 CP CB3 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB4 CB3 CP CB4 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB5 CB4 CP CB5 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB6 CB5 CP CB6 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB7 CB6 CP CB7 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB8 CB7 CP VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMB9  CP  H CN1 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMB10 CN1 H VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 

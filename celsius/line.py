@@ -42,7 +42,8 @@ max-drift (C/V) at each supply: a ratio still settling by 0.1 % moves the
 figure by ~1 C/V, so lock alone does not make the figure. Otherwise the
 run is refused. Besides the figure it prints, for information, f1_hz,
 f2_hz, f2_f1, lock_ms and drift_c_per_v at each supply (suffixes _lo and
-_hi) and slope_per_c.
+_hi) and slope_per_c, also when it refuses the run (a lock time only
+where both clocks settle).
 
 It exits with status 2 and a message when a name is missing or repeated,
 a value or record is garbled, the calibration points are not those of a
@@ -175,8 +176,10 @@ def _frequency(edge_times, t_start, t_stop):
 
 
 def measure_run(record, vdd, ten, window):
-    """f1, f2, f2/f1, the lock time (the later of the two) and the ratio's
-    drift (second half of the window minus first half) of one run."""
+    """f1, f2, f2/f1, the lock time in ms (the later of the two; nan if a
+    clock never settles), the ratio's drift (second half of the window minus
+    first half) and, in "refusal", why the run cannot make the figure (or
+    None)."""
     t = record["time"]
     t_end = float(t[-1])
     if not 0 < window < t_end - ten:
@@ -187,19 +190,24 @@ def measure_run(record, vdd, ten, window):
     for name in ("ck1", "ck2"):
         times = edges.rising_edges(t, record[name], vdd / 2.0, vdd / 5.0)
         found[name] = lock_and_frequency(times, t_end, window)
-        if found[name][0] is None:
-            raise LineError(f"at {vdd:g} V {name.upper()} never settles: its last {LOCK_PERIODS}-period window "
-                            f"is outside the {LOCK_BAND:.1%} band around its mean frequency over the last "
-                            f"{window * 1e3:g} ms")
         halves[name] = (_frequency(times, t_end - window, t_mid), _frequency(times, t_mid, t_end))
-    t_lock = max(found["ck1"][0], found["ck2"][0])
-    if t_lock > t_end - window:
-        raise LineError(f"at {vdd:g} V a loop is not locked before the averaging window (the last "
-                        f"{window * 1e3:g} ms of {t_end * 1e3:g} ms): its last {LOCK_PERIODS}-period window outside "
-                        f"the {LOCK_BAND:.1%} band starts {(t_lock - ten) * 1e3:.3f} ms after EN")
     f1, f2 = found["ck1"][1], found["ck2"][1]
     drift = halves["ck2"][1] / halves["ck1"][1] - halves["ck2"][0] / halves["ck1"][0]
-    return {"f1_hz": f1, "f2_hz": f2, "f2_f1": f2 / f1, "lock_ms": (t_lock - ten) * 1e3, "drift": drift}
+    refusal = None
+    never = [name.upper() for name in ("ck1", "ck2") if found[name][0] is None]
+    if never:
+        t_lock = math.nan
+        refusal = (f"at {vdd:g} V {' and '.join(never)} never settle{'s' if len(never) == 1 else ''}: the last "
+                   f"{LOCK_PERIODS}-period window is "
+                   f"outside the {LOCK_BAND:.1%} band around the mean frequency over the last {window * 1e3:g} ms")
+    else:
+        t_lock = max(found["ck1"][0], found["ck2"][0])
+        if t_lock > t_end - window:
+            refusal = (f"at {vdd:g} V a loop is not locked before the averaging window (the last "
+                       f"{window * 1e3:g} ms of {t_end * 1e3:g} ms): its last {LOCK_PERIODS}-period window outside "
+                       f"the {LOCK_BAND:.1%} band starts {(t_lock - ten) * 1e3:.3f} ms after EN")
+    return {"f1_hz": f1, "f2_hz": f2, "f2_f1": f2 / f1, "lock_ms": (t_lock - ten) * 1e3, "drift": drift,
+            "refusal": refusal}
 
 
 def main(argv=None):
@@ -217,6 +225,7 @@ def main(argv=None):
     if (args.lo is None) != (args.hi is None):
         parser.error("--lo and --hi go together")
     info = {}
+    refusals = []
     try:
         if args.lo is None:
             v = read_values(args.values)
@@ -226,6 +235,9 @@ def main(argv=None):
                 raise LineError("the window and max-drift must be finite, max-drift > 0")
             for side, path in (("lo", args.lo), ("hi", args.hi)):
                 run = measure_run(read_record(path), v[f"vdd_{side}"], v["ten"], args.window)
+                reason = run.pop("refusal")
+                if reason:
+                    refusals.append(reason)
                 v[f"ratio_{side}"] = run.pop("f2_f1")
                 info[f"f2_f1_{side}"] = v[f"ratio_{side}"]
                 info.update({f"{name}_{side}": value for name, value in run.items()})
@@ -238,7 +250,7 @@ def main(argv=None):
             drift = sensitivity_c_per_v(0.0, info.pop(f"drift_{side}"), v["vdd_lo"], v["vdd_hi"], s)
             info[f"drift_c_per_v_{side}"] = drift
             if drift > args.max_drift:
-                raise LineError(f"at {v[f'vdd_{side}']:g} V f2/f1 still drifts across the window by "
+                refusals.append(f"at {v[f'vdd_{side}']:g} V f2/f1 still drifts across the window by "
                                 f"{drift:.3g} C/V (more than {args.max_drift:g}): the loops have not settled")
     except (LineError, edges.WaveformError) as err:
         print(f"celsius.line: {err}", file=sys.stderr)
@@ -246,13 +258,17 @@ def main(argv=None):
     for side in ("lo", "hi"):
         for name in ("f1_hz", "f2_hz", "f2_f1", "lock_ms", "drift_c_per_v"):
             key = f"{name}_{side}"
-            if key in info:
+            if key in info and math.isfinite(info[key]):
                 print(f"{key} = {info[key]:.8g}")
     if info:
         print(f"slope_per_c = {s:.6g}")
+    if refusals:
+        # the information above stays, for diagnosis; the figure is not made
+        for reason in refusals:
+            print(f"celsius.line: {reason}", file=sys.stderr)
+        return 2
     print(f"sensitivity_c_per_v = {x:.6g}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

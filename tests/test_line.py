@@ -190,6 +190,8 @@ def test_records_refuse_a_ratio_still_settling(tmp_path, side, vdd):
     assert got[f"drift_c_per_v_{'hi' if side == 'lo' else 'lo'}"] < 1e-4
     out = run(*args)
     assert out.returncode == 2 and f"at {vdd} V f2/f1 still drifts" in out.stderr
+    # the information stays for diagnosis, the figure is not printed
+    assert f"f2_f1_{side} = " in out.stdout and "sensitivity_c_per_v" not in out.stdout
 
 
 def test_records_refuse_a_clock_that_never_settles(tmp_path):
