@@ -68,16 +68,19 @@ and in the README's table of results, not here.
      - serious
      - Identical rings lock at VCs 48 mV apart; a 40 dB famp then shifts
        f2/f1 by 0.37 %, the whole code budget.
-     - Ring 2's starving devices 3.76x ring 1's; famp >= 55 dB.
+     - Ring 2's starving devices 3.75x ring 1's (15 and 4 fingers of
+       0.42 um); famp >= 55 dB (62.7-64.7 dB on its own bench).
      - bench convert: rows code_tt, code; model row model_agreement.
    * - R7
      - serious
      - A starved restorer's CK edge of 5-7 us puts the non-overlap gates and
        the logic's clock cells into crowbar: hundreds of nW unseen by
        power_nw while the logic is in d_cosim.
-     - Regenerative break-before-make VCO output stage; CK1 and CK2 loaded
-       by the kit's transistor cells that take them; logic power from its
-       toggles and the kit's Liberty added to power_nw.
+     - Built as a two-ramp relaxation vco whose ramps drive only the gate of
+       a detector PMOS starved by a holder; the detectors set a latch, so CK
+       has ns edges; CK1 and CK2 loaded by the kit's transistor cells that
+       take them; logic power from its toggles and the kit's Liberty added
+       to power_nw.
      - bench convert: row power (tt).
    * - R8
      - serious
