@@ -11,11 +11,15 @@
 *   c_in, c_out, c_sc, c_vc: the kit MIM values drawn in cfc and scr
 * The corner (models, temperature, vdd) comes from the sign-off header that
 * benches/fll_loop.sh puts in front of this body, with the cells famp and vco.
-* VC points per ring: 0.30 and 0.36 V, near the lock points (0.29-0.30 V at
-* tt, higher at ss, 0 C, where a ring at 0.27 V gave too few edges in the
-* run); the vco's exponential law carries K to the lock frequency.
+* VC points per ring: VCA and VCB, set by benches/fll_loop.sh for the corner
+* near its lock points (0.29-0.30 V at tt; higher at ss, 0 C, where a ring
+* at 0.27 V gave too few edges in the run; lower at ff, 70 C, where 0.36 V
+* ran the rings at MHz and the run took tens of minutes); the vco's
+* exponential law carries K to the lock frequency.
 .option method=gear
 .param VDDV={vdd} VOUT=0.29 VCV=0.29 WS=1.68
+.csparam vca_v={VCA}
+.csparam vcb_v={VCB}
 Vdd vdd 0 {VDDV}
 Ven en 0 {VDDV}
 Vref inn 0 0.128
@@ -65,16 +69,16 @@ let grep = 1e-12/zrep
 set a0 = $&a0
 set gm = $&gm
 set grep = $&grep
-* ---- vco: two VC points per ring, 0.30 and 0.36 V ----
+* ---- vco: two VC points per ring, VCA and VCB ----
 alterparam WS=1.68
-alterparam VCV=0.30
+alterparam VCV=$&vca_v
 reset
 tran 0.1u 1.5m 0 1u
 meas tran ta when v(ck)=0.9 rise=2
 meas tran tb when v(ck)=0.9 rise=5
 let fx = 3/(tb - ta)
 set f1a = $&fx
-alterparam VCV=0.36
+alterparam VCV=$&vcb_v
 reset
 tran 0.1u 1.5m 0 1u
 meas tran ta when v(ck)=0.9 rise=2
@@ -82,24 +86,24 @@ meas tran tb when v(ck)=0.9 rise=5
 let fx = 3/(tb - ta)
 set f1b = $&fx
 alterparam WS=6.3
-alterparam VCV=0.30
+alterparam VCV=$&vca_v
 reset
 tran 0.1u 1.5m 0 1u
 meas tran ta when v(ck)=0.9 rise=3
 meas tran tb when v(ck)=0.9 rise=11
 let fx = 8/(tb - ta)
 set f2a = $&fx
-alterparam VCV=0.36
+alterparam VCV=$&vcb_v
 reset
 tran 0.1u 1.5m 0 1u
 meas tran ta when v(ck)=0.9 rise=3
 meas tran tb when v(ck)=0.9 rise=11
 let fx = 8/(tb - ta)
 set f2b = $&fx
-let kv1 = ln($f1b/$f1a)/0.06
-let kv2 = ln($f2b/$f2a)/0.06
-let vcl1 = 0.30 + ln($flock1/$f1a)/kv1
-let vcl2 = 0.30 + ln($flock2/$f2a)/kv2
+let kv1 = ln($f1b/$f1a)/(vcb_v-vca_v)
+let kv2 = ln($f2b/$f2a)/(vcb_v-vca_v)
+let vcl1 = vca_v + ln($flock1/$f1a)/kv1
+let vcl2 = vca_v + ln($flock2/$f2a)/kv2
 let kvco1 = $flock1*kv1
 let kvco2 = $flock2*kv2
 let cin = 2e-15*44.7*44.7

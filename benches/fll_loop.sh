@@ -7,10 +7,17 @@
 set -eu
 dir="$SIGNOFF_DIR"
 deck="$dir/fll_blocks_run.sp"
+# VC test points near the corner's lock points (see benches/fll_blocks.sp).
+case "$SIGNOFF_PROCESS" in
+  ss) vca=0.30 vcb=0.36 ;;
+  ff) vca=0.20 vcb=0.26 ;;
+  *)  vca=0.27 vcb=0.33 ;;
+esac
 {
   echo "* fll_blocks at corner $SIGNOFF_CORNER"
   cat "$SIGNOFF_HEADER"
   echo ".include \"$SIGNOFF_NETLIST\""
+  echo ".param VCA=$vca VCB=$vcb"
   grep -v '^\.end *$' benches/fll_blocks.sp | sed '1d'
   echo ".end"
 } > "$deck"
