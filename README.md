@@ -36,7 +36,57 @@ schematics (with junction areas and estimated wire loads); nothing is drawn
 or extracted yet. See "Results" for what is met and `signoff/pending` for
 every row, cell and fault that is not, each with its reason.
 
-RESULTS_TABLE
+## Results
+
+All figures below are from one sign-off run (`signoff run
+signoff/celsius.toml`, inside `.ci/run` on a clean clone of commit 35237e0,
+8 cores) on the **schematics** of every block: nothing is drawn or extracted
+yet. The table is signoff's own `spec/table.md` of that run, copied here.
+"Worst" is the worst value over the corners (tt: 1.8 V, 27 C; ss_cold:
+ss, 1.62 V, 0 C, high R and C; ff_hot: ff, 1.98 V, 70 C, low R and C).
+Since that run, fll_loop takes its VC test points by corner (its
+fll_stability figures at tt, ss_cold and ff_hot were then 57.8, 55.6 and
+82.0 deg in single-bench runs) and the convert bench may run 60 minutes
+instead of 40; nothing else in the circuits or benches changed.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sensing drain voltage at the corner | at least 7, at most 9 | 7.7206 | mV | ff_hot | 7.7206 | 8.077 | met on the schematic |
+| Sensing drain voltage over mismatch, every corner | at least 7, at most 9 | -304.12 | mV | ss_cold sample 20 | -304.12 | 11.555 | missed on the schematic |
+| Temperature coefficient of the sensing drain voltage, 0 to 70 C, box method | at most 150 | 236.03 | ppm/C | ss_cold | 29.201 | 236.03 | missed on the schematic |
+| I2/I1 error over 0 to 70 C after a line through the 10 and 60 C points | at least -2, at most 2 | -0.31622 | C | ss_cold | -0.31622 | 0.26348 | met on the schematic |
+| Phase margin of the drain-voltage regulation loop (OTA, pass device, stack) | at least 45 | 92.383 | deg | ss_cold | 92.383 | 105.32 | met on the schematic |
+| Current generator and its bias settled after the supply ramps with the block enabled | at most 1 | 1.0718 | ms | tt | 0.45229 | 1.0718 | missed on the schematic |
+| Both frequency-locked loops locked after enable | at most 2 |  | ms |  |  |  | not measured |
+| Code over 64 periods of f1 against 64*I2/I1, typical corner alone | at least -2, at most 2 | -0.090472 | counts | tt | -0.090472 | -0.090472 | met on the schematic |
+| Code over 64 periods of f1 against 64*I2/I1, every corner | at least -2, at most 2 |  | counts |  |  |  | not measured |
+| Count gated by the tester in test mode against the normal code | at least -1, at most 1 |  | LSB |  |  |  | not measured |
+| Power from the supply and VREF, typical, 27 C, 1.8 V | at most 350 | 247.2 | nW | tt | 247.2 | 247.2 | met on the schematic |
+| Change of the calibrated temperature per volt of supply, 1.62 to 1.98 V | at most 2 |  | C/V |  |  |  | not measured |
+| Phase margin of each frequency-locked loop, linearised from block simulations at the corner | at least 45 | 55.59 | deg | ss_cold | 55.59 | 99.82 | met on the schematic |
+| Model against transistors on f2/f1 | at least -0.3, at most 0.3 |  | % |  |  |  | not measured |
+| RMS resolution with a window of 2^11 periods of f1, model, noise estimated from .noise | at most 100 |  | mK |  |  |  | not measured (stretch) |
+| Error over 0 to 70 C after calibration at 10 and 60 C, model | at least -1, at most 1 |  | C |  |  |  | not measured (stretch) |
+| Failed checks of the self-checking logic bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Checks made by the logic bench | at least 100 | 350 | checks | tt | 350 | 350 | met |
+| Outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Violations left by the stock OpenROAD flow's detailed router | at most 0 |  | violations |  |  |  | not measured |
+| On-chip variation derate used in the flow's timing | at least 5 |  | % |  |  |  | not measured |
+| flow_setup_slow | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold_slow | at least 0 |  | ns |  |  |  | not measured |
+| flow_setup_fast | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold_fast | at least 0 |  | ns |  |  |  | not measured |
+
+From the same run, the whole conversion at tt (bench convert, schematic):
+code 250 against 64 x I(MB1)/I(MA1) = 250.09; f1 19.02 kHz, f2 74.29 kHz,
+I2/I1 3.908; power 247 nW, of which 213 nW from the transistors (supply and
+VREF, kit clock-pin cells included) and 34 nW estimated for the logic from
+its d_cosim toggles and the kit's typical Liberty. At ss_cold: code 233
+against 232.85. The tester's own count over 64 TCLK1 periods was one above
+CODE at both corners. The ff_hot conversion did not finish in its time.
+The lock time prints nan: the loops' CK periods vary by 1.3 % and 3.5 %
+period to period, so their 16-period mean frequency never stays within the
+0.1 % band (doc/notes, fll-ripple-fm).
 
 ## Sign-off
 
@@ -59,7 +109,23 @@ takes from the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys,
 
 ## CPU time of the benches
 
-CPU_TABLE
+Wall time of each run in that sign-off run on 8 cores; each ngspice run is
+single-threaded and no more runs than cores went at once, so this is about
+the CPU time of the run. Schematic netlists.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cgen_dc (one run; 30 mismatch samples at each corner, 0.23 min each) | 0.2 min | 0.2 min | 0.2 min |
+| cgen_loop | 0.1 min | 0.1 min | 0.1 min |
+| startup | 2.5 min | 1.0 min | 1.1 min |
+| fll_loop | 2.0 min | 0.4 min | 18.1 min (fixed VC points; ~2 min with the points by corner) |
+| convert | 32.5 min | 24.4 min | stopped at its 40 min limit |
+| line (tt only) | 19.2 min | | |
+| logic, reset (no corner) | 0.1 min | | |
+
+The whole run took ~45 minutes; the planted faults 12 s. CI aims at 30
+minutes: the whole-circuit runs are the open item `ci-time` in
+`signoff/pending`. `make convert` alone takes about half an hour.
 
 ## Documents
 
