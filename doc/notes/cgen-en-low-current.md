@@ -1,7 +1,7 @@
 # cgen: 25 uA with EN low
 
-**Seen.** The whole core with EN low drew 25.5 uA at 1.62 V (found by the line
-bench's author while reading the supply currents).
+**Seen.** The whole core with EN low drew 25.5 uA at 1.62 V (in the supply
+currents of a development run of the line bench).
 
 **Cause.** While held, XH2..XH16 pull every follower output G_k to VDD so
 that the stack devices are on; the lvt followers, with their gates near VREF
