@@ -60,27 +60,35 @@ Xip vdd 0 vref en ck1 ck2 celsius
 * ---- transistor loads on CK1 and CK2: the cells that take them in the
 * synthesised logic (CK1: two dfrtp_1 CLK, one dlxtn_1 GATE_N, two and2_0 A;
 * CK2: one dfrtp_1 CLK, one dlxtn_1 GATE_N, two and2_0 A), on the IP's
-* supply, their other inputs tied as during a conversion.
+* supply, their other inputs tied as during a conversion. One cell of each
+* kind on each clock is the kit's whole netlist; the second dfrtp_1 on CK1
+* and the and2_0 whose B is low are the devices of their clock pin only
+* (the dfrtp_1's first clock inverter, the and2_0's A gates), because each
+* whole cell costs about a tenth of the run's CPU time.
 Xl1a ck1 vss vdd vss vss vdd vdd ql1a sky130_fd_sc_hd__dfrtp_1
-Xl1b ck1 ql1a vdd vss vss vdd vdd ql1b sky130_fd_sc_hd__dfrtp_1
 Xl1c vdd ck1 vss vss vdd vdd ql1c sky130_fd_sc_hd__dlxtn_1
 Xl1d ck1 vdd vss vss vdd vdd gl1 sky130_fd_sc_hd__and2_0
-Xl1e ck1 vss vss vss vdd vdd tl1 sky130_fd_sc_hd__and2_0
 Xl2a ck2 vdd vdd vss vss vdd vdd ql2a sky130_fd_sc_hd__dfrtp_1
 Xl2c vdd ck2 vss vss vdd vdd ql2c sky130_fd_sc_hd__dlxtn_1
 Xl2d ck2 vdd vss vss vdd vdd gl2 sky130_fd_sc_hd__and2_0
-Xl2e ck2 vss vss vss vdd vdd tl2 sky130_fd_sc_hd__and2_0
 Vss vss 0 0
+
+* clock pins of the second dfrtp_1 (CK1) and of the and2_0 with B low
+XP1bn nk1b ck1 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1bp nk1b ck1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XP1en vss  ck1 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1ep vdd  ck1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2en vss  ck2 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2ep vdd  ck2 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * each load cell's output drives about one input (2 fF) and its wire (1 fF)
 Cl1a ql1a 0 3f
-Cl1b ql1b 0 3f
 Cl1c ql1c 0 3f
-Cl1d gl1 0 3f
-Cl1e tl1 0 3f
+Cl1d gl1  0 3f
 Cl2a ql2a 0 3f
 Cl2c ql2c 0 3f
-Cl2d gl2 0 3f
-Cl2e tl2 0 3f
+Cl2d gl2  0 3f
+Cl1b nk1b 0 3f
 
 * ---- the logic: bridges and d_cosim
 Aadc [clk rst_n en start win3 win2 win1 win0 test ck1 ck2]
@@ -111,12 +119,19 @@ Ctclk2 tclk2 0 10f
 * minute; KLU gave 0.13, KLU with reltol 1e-3 0.45 (tt, first 0.3 ms). At
 * 1e-3 the voltages are still resolved to 1 uV + 0.1 % (8 uV on VD1) and the
 * currents to 1 pA + 0.1 %.
-.option method=gear klu reltol=1e-3
+* trtol 0.03 (default 7): with the default the vco's fire landed anywhere in
+* a long step and the CK periods varied by 1-4 % period to period; 0.03 gives
+* below 0.1 % at about eight times the CPU time (doc/notes fll-solver-trtol).
+.option method=gear klu reltol=1e-3 trtol=0.03
 .control
 save ck1 ck2 tclk1 tclk2 busy done err c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 save vdd#branch vref#branch
 save @m.xip.xgen.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xip.xgen.xma1.msky130_fd_pr__nfet_01v8[id]
+* the run ends at DONE; the tester's 64 TCLK1 periods end before it.
+* 1.5 V: DONE's high level is the corner's supply, 1.62 V at ss_cold.
+stop when v(done) > 1.5
 tran 0.5u 8m 0 1u
+rusage totiter traniter tranpoints accept rejected trantime
 let last = length(time) - 1
 let code = 0
 let code = code + 32768*(c15[last] gt 0.9) + 16384*(c14[last] gt 0.9)
@@ -137,7 +152,9 @@ let ima1 = @m.xip.xgen.xma1.msky130_fd_pr__nfet_01v8[id]
 let idd = -vdd#branch
 let iref = -vref#branch
 set wr_singlescale
-option numdgt=10
+* 15 digits: steps of ~1e-14 s near the edges, which 10 digits of a time
+* near 6e-3 s merge into equal times
+option numdgt=15
 wrdata convert.dat ck1 ck2 tclk1 tclk2 busy done imb1 ima1 idd iref
 echo "$&code $&done_end $&err_end" > convert_code.txt
 .endc

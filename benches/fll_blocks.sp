@@ -16,7 +16,7 @@
 * at 0.27 V gave too few edges in the run; lower at ff, 70 C, where 0.36 V
 * ran the rings at MHz and the run took tens of minutes); the vco's
 * exponential law carries K to the lock frequency.
-.option method=gear
+.option method=gear trtol=0.03
 .param VDDV={vdd} VOUT=0.29 VCV=0.29 WS=1.68
 .csparam vca_v={VCA}
 .csparam vcb_v={VCB}

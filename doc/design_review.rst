@@ -4,7 +4,8 @@ Design review
 The plan (architecture rev. A) was reviewed before any design work by
 reviewers who had only the specification and the plan; rev. B carries the
 fixes. A second review of rev. B, also by reading alone, raised three more
-cases (S1..S3). This table keeps each failing case, its severity, the fix or
+cases (S1..S3). A review of the first whole circuit (rev. C, R11..R22) is
+entered here row by row as its fixes are built; so far R13. This table keeps each failing case, its severity, the fix or
 the reason for none, and the bench and row of ``signoff/celsius.toml`` that
 covers it. "Bench" names a deck under ``benches/``; "row" a row of the
 locked limits. Whether a covering row is met today is in ``signoff/pending``
@@ -132,3 +133,15 @@ and in the README's table of results, not here.
      - cal_error_c is taken on I2OUT/I1OUT, each output held at VREF as its
        loop holds it; I(MB1)/I(MA1) stays the reference of code_error.
      - bench cgen_dc: row cal_error.
+   * - R13
+     - blocker
+     - Locked loops were not periodic: CK periods varied 1.2-1.5 % (loop 1)
+       and 4.2-4.9 % (loop 2) period to period in convert at tt, so lock_ms
+       printed nan and the line bench refused its figure.
+     - Built so far: the benches that run the vco in a transient (convert,
+       line, fll_blocks) set ngspice's trtol to 0.03, which resolves the
+       vco's fire; the analog core alone at tt then spreads 0.06 % and
+       0.02 % (doc/notes fll-solver-trtol). The circuit-side items of the
+       review (the scr step through the proportional path, the ring vco of
+       R14) are not built.
+     - bench convert: row lock; bench line: row line_sensitivity.
