@@ -15,11 +15,14 @@
 * near its lock points (0.29-0.30 V at tt; higher at ss, 0 C, where a ring
 * at 0.27 V gave too few edges in the run; lower at ff, 70 C, where 0.36 V
 * ran the rings at MHz and the run took tens of minutes); the vco's
-* exponential law carries K to the lock frequency.
+* exponential law carries K to the lock frequency. TSTOP, the length of
+* each vco run, is set there too.
+* trtol 0.03 as in the convert bench (doc/notes fll-solver-trtol)
 .option method=gear trtol=0.03
 .param VDDV={vdd} VOUT=0.29 VCV=0.29 WS=1.68
 .csparam vca_v={VCA}
 .csparam vcb_v={VCB}
+.csparam tstop_v={TSTOP}
 Vdd vdd 0 {VDDV}
 Ven en 0 {VDDV}
 Vref inn 0 0.128
@@ -73,14 +76,14 @@ set grep = $&grep
 alterparam WS=1.68
 alterparam VCV=$&vca_v
 reset
-tran 0.1u 1.5m 0 1u
+tran 0.1u $&tstop_v 0 1u
 meas tran ta when v(ck)=0.9 rise=2
 meas tran tb when v(ck)=0.9 rise=5
 let fx = 3/(tb - ta)
 set f1a = $&fx
 alterparam VCV=$&vcb_v
 reset
-tran 0.1u 1.5m 0 1u
+tran 0.1u $&tstop_v 0 1u
 meas tran ta when v(ck)=0.9 rise=2
 meas tran tb when v(ck)=0.9 rise=5
 let fx = 3/(tb - ta)
@@ -88,14 +91,14 @@ set f1b = $&fx
 alterparam WS=6.3
 alterparam VCV=$&vca_v
 reset
-tran 0.1u 1.5m 0 1u
+tran 0.1u $&tstop_v 0 1u
 meas tran ta when v(ck)=0.9 rise=3
 meas tran tb when v(ck)=0.9 rise=11
 let fx = 8/(tb - ta)
 set f2a = $&fx
 alterparam VCV=$&vcb_v
 reset
-tran 0.1u 1.5m 0 1u
+tran 0.1u $&tstop_v 0 1u
 meas tran ta when v(ck)=0.9 rise=3
 meas tran tb when v(ck)=0.9 rise=11
 let fx = 8/(tb - ta)

@@ -8,16 +8,17 @@ set -eu
 dir="$SIGNOFF_DIR"
 deck="$dir/fll_blocks_run.sp"
 # VC test points near the corner's lock points (see benches/fll_blocks.sp).
+# Run length: the fast corner's rings give their edges within 0.3 ms.
 case "$SIGNOFF_PROCESS" in
-  ss) vca=0.30 vcb=0.36 ;;
-  ff) vca=0.20 vcb=0.26 ;;
-  *)  vca=0.27 vcb=0.33 ;;
+  ss) vca=0.30 vcb=0.36 tstop=1.5m ;;
+  ff) vca=0.20 vcb=0.26 tstop=0.3m ;;
+  *)  vca=0.27 vcb=0.33 tstop=1.5m ;;
 esac
 {
   echo "* fll_blocks at corner $SIGNOFF_CORNER"
   cat "$SIGNOFF_HEADER"
   echo ".include \"$SIGNOFF_NETLIST\""
-  echo ".param VCA=$vca VCB=$vcb"
+  echo ".param VCA=$vca VCB=$vcb TSTOP=$tstop"
   grep -v '^\.end *$' benches/fll_blocks.sp | sed '1d'
   echo ".end"
 } > "$deck"
