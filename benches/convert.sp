@@ -106,6 +106,9 @@ Adac [dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 + [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done err busy tclk1 tclk2] dbridge
 .model dbridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 Cdone done 0 10f
+* DONE delayed ~1 us: the end of the run (see the stop below)
+Rlate done done_late 1meg
+Clate done_late 0 1p
 Cerr err 0 10f
 Cbusy busy 0 10f
 Ctclk1 tclk1 0 10f
@@ -124,12 +127,14 @@ Ctclk2 tclk2 0 10f
 * below 0.1 % at about eight times the CPU time (doc/notes fll-solver-trtol).
 .option method=gear klu reltol=1e-3 trtol=0.03
 .control
-save ck1 ck2 tclk1 tclk2 busy done err c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+save ck1 ck2 tclk1 tclk2 busy done done_late err c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 save vdd#branch vref#branch
 save @m.xip.xgen.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xip.xgen.xma1.msky130_fd_pr__nfet_01v8[id]
-* the run ends at DONE; the tester's 64 TCLK1 periods end before it.
-* 1.5 V: DONE's high level is the corner's supply, 1.62 V at ss_cold.
-stop when v(done) > 1.5
+* The run ends ~1 us after DONE (the tester's 64 TCLK1 periods end before
+* it), on DONE through 1 Mohm and 1 pF: stopped on DONE itself, ngspice could
+* halt before the logic's side had written its window record, which it does
+* 10 ns after DONE. 1.0 V: DONE's high level is the corner's supply.
+stop when v(done_late) > 1.0
 tran 0.5u 8m 0 1u
 rusage totiter traniter tranpoints accept rejected trantime
 let last = length(time) - 1

@@ -36,6 +36,12 @@ schematics (with junction areas and estimated wire loads); nothing is drawn
 or extracted yet. See "Results" for what is met and `signoff/pending` for
 every row, cell and fault that is not, each with its reason.
 
+Every transient bench that runs the vco sets ngspice's `trtol=0.03`. With
+the default the solver placed the vco's fire anywhere inside a long step,
+and the CK periods varied by 1-4 % from one period to the next; with 0.03
+they vary by less than 0.1 % (doc/notes, fll-solver-trtol). It costs about
+eight times the CPU time of the earlier runs.
+
 ## Results
 
 All figures below are from one sign-off run (`signoff run
