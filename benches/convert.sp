@@ -63,8 +63,9 @@ Xip vdd 0 vref en ck1 ck2 celsius
 * supply, their other inputs tied as during a conversion. One cell of each
 * kind on each clock is the kit's whole netlist; the second dfrtp_1 on CK1
 * and the and2_0 whose B is low are the devices of their clock pin only
-* (the dfrtp_1's first clock inverter, the and2_0's A gates), because each
-* whole cell costs about a tenth of the run's CPU time.
+* (the dfrtp_1's first clock inverter, the and2_0's A gates): those three
+* whole cells cost a quarter of the run's CPU time (doc/notes
+* convert-cpu-profile).
 Xl1a ck1 vss vdd vss vss vdd vdd ql1a sky130_fd_sc_hd__dfrtp_1
 Xl1c vdd ck1 vss vss vdd vdd ql1c sky130_fd_sc_hd__dlxtn_1
 Xl1d ck1 vdd vss vss vdd vdd gl1 sky130_fd_sc_hd__and2_0
@@ -124,7 +125,8 @@ Ctclk2 tclk2 0 10f
 * currents to 1 pA + 0.1 %.
 * trtol 0.03 (default 7): with the default the vco's fire landed anywhere in
 * a long step and the CK periods varied by 1-4 % period to period; 0.03 gives
-* below 0.1 % at about eight times the CPU time (doc/notes fll-solver-trtol).
+* below 0.1 % at about eight times the analog core's CPU time per simulated
+* ms (doc/notes fll-solver-trtol).
 .option method=gear klu reltol=1e-3 trtol=0.03
 .control
 save ck1 ck2 tclk1 tclk2 busy done done_late err c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0

@@ -40,20 +40,20 @@ Every transient bench that runs the vco sets ngspice's `trtol=0.03`. With
 the default the solver placed the vco's fire anywhere inside a long step,
 and the CK periods varied by 1-4 % from one period to the next; with 0.03
 they vary by less than 0.1 % (doc/notes, fll-solver-trtol). It costs about
-eight times the CPU time of the earlier runs.
+eight times the CPU time per simulated millisecond of the analog core; a
+conversion at tt now takes 47 CPU minutes, against 32.5 before, when the run
+went on to 8 ms with nine kit cells on the clocks.
 
 ## Results
 
 All figures below are from one sign-off run (`signoff run
-signoff/celsius.toml`, inside `.ci/run` on a clean clone of commit 35237e0,
+signoff/celsius.toml`, inside `.ci/run` on a clean clone of commit f182f90,
 8 cores) on the **schematics** of every block: nothing is drawn or extracted
 yet. The table is signoff's own `spec/table.md` of that run, copied here.
 "Worst" is the worst value over the corners (tt: 1.8 V, 27 C; ss_cold:
 ss, 1.62 V, 0 C, high R and C; ff_hot: ff, 1.98 V, 70 C, low R and C).
-Since that run, fll_loop takes its VC test points by corner (its
-fll_stability figures at tt, ss_cold and ff_hot were then 57.8, 55.6 and
-82.0 deg in single-bench runs) and the convert bench may run 60 minutes
-instead of 40; nothing else in the circuits or benches changed.
+The final commit differs from f182f90 in comments, notes, this README and
+the reasons in `signoff/pending` only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,12 +64,12 @@ instead of 40; nothing else in the circuits or benches changed.
 | Phase margin of the drain-voltage regulation loop (OTA, pass device, stack) | at least 45 | 92.383 | deg | ss_cold | 92.383 | 105.32 | met on the schematic |
 | Current generator and its bias settled after the supply ramps with the block enabled | at most 1 | 1.0718 | ms | tt | 0.45229 | 1.0718 | missed on the schematic |
 | Both frequency-locked loops locked after enable | at most 2 |  | ms |  |  |  | not measured |
-| Code over 64 periods of f1 against 64*I2/I1, typical corner alone | at least -2, at most 2 | -0.090472 | counts | tt | -0.090472 | -0.090472 | met on the schematic |
+| Code over 64 periods of f1 against 64*I2/I1, typical corner alone | at least -2, at most 2 | -0.090507 | counts | tt | -0.090507 | -0.090507 | met on the schematic |
 | Code over 64 periods of f1 against 64*I2/I1, every corner | at least -2, at most 2 |  | counts |  |  |  | not measured |
 | Count gated by the tester in test mode against the normal code | at least -1, at most 1 |  | LSB |  |  |  | not measured |
-| Power from the supply and VREF, typical, 27 C, 1.8 V | at most 350 | 247.2 | nW | tt | 247.2 | 247.2 | met on the schematic |
-| Change of the calibrated temperature per volt of supply, 1.62 to 1.98 V | at most 2 |  | C/V |  |  |  | not measured |
-| Phase margin of each frequency-locked loop, linearised from block simulations at the corner | at least 45 | 55.59 | deg | ss_cold | 55.59 | 99.82 | met on the schematic |
+| Power from the supply and VREF, typical, 27 C, 1.8 V | at most 350 | 287.08 | nW | tt | 287.08 | 287.08 | met on the schematic |
+| Change of the calibrated temperature per volt of supply, 1.62 to 1.98 V | at most 2 | 5.0127 | C/V | tt | 5.0127 | 5.0127 | missed on the schematic |
+| Phase margin of each frequency-locked loop, linearised from block simulations at the corner | at least 45 | 55.78 | deg | ss_cold | 55.78 | 96.08 | met on the schematic |
 | Model against transistors on f2/f1 | at least -0.3, at most 0.3 |  | % |  |  |  | not measured |
 | RMS resolution with a window of 2^11 periods of f1, model, noise estimated from .noise | at most 100 |  | mK |  |  |  | not measured (stretch) |
 | Error over 0 to 70 C after calibration at 10 and 60 C, model | at least -1, at most 1 |  | C |  |  |  | not measured (stretch) |
@@ -83,16 +83,26 @@ instead of 40; nothing else in the circuits or benches changed.
 | flow_setup_fast | at least 0 |  | ns |  |  |  | not measured |
 | flow_hold_fast | at least 0 |  | ns |  |  |  | not measured |
 
-From the same run, the whole conversion at tt (bench convert, schematic):
-code 250 against 64 x I(MB1)/I(MA1) = 250.09; f1 19.02 kHz, f2 74.29 kHz,
-I2/I1 3.908; power 247 nW, of which 213 nW from the transistors (supply and
-VREF, kit clock-pin cells included) and 34 nW estimated for the logic from
-its d_cosim toggles and the kit's typical Liberty. At ss_cold: code 233
-against 232.85. The tester's own count over 64 TCLK1 periods was one above
-CODE at both corners. The ff_hot conversion did not finish in its time.
-The lock time prints nan: the loops' CK periods vary by 1.3 % and 3.5 %
-period to period, so their 16-period mean frequency never stays within the
-0.1 % band (doc/notes, fll-ripple-fm).
+The rows lock, code and tester_count read "not measured" because the ff_hot
+conversion gave no value: there the loops do not lock and the run ends at
+its limit (doc/notes, fll-vco-ff-floor). At the other corners the same run
+gave, for the whole conversion (bench convert, schematic):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| lock_ms (both loops within 0.1 % over 16 periods) | 1.215 | 1.239 |
+| code (64 x I(MB1)/I(MA1)) | 250 (250.09) | 233 (232.85) |
+| code_error, counts | -0.09 | +0.15 |
+| tester_diff, LSB | 0 | 0 |
+| f1, f2 | 19.03 kHz, 74.36 kHz | 16.21 kHz, 58.97 kHz |
+| power_nw (transistors + logic) | 287.1 (252.9 + 34.2) | 198.5 (168.3 + 30.1) |
+
+Power counts the supply and VREF currents of the transistors, the kit's
+clock-pin cells included, and the logic's estimate from its d_cosim toggles
+and the kit's typical Liberty; the row judges it at tt only. The line bench
+at tt gave f2/f1 = 3.9135 at 1.62 V and 3.9002 at 1.98 V, so 5.01 C/V
+against the row's 2 C/V; the current generator's own I2/I1 falls by the same
+0.34 % (doc/notes, line-cgen-supply).
 
 ## Sign-off
 
@@ -105,7 +115,7 @@ is listed in `signoff/pending`.
 
 ## Two commands on a fresh machine
 
-    make convert    # one whole conversion on transistors at tt: prints code, f1_hz, f2_hz, i2_i1, power_nw
+    make convert    # one whole conversion on transistors at tt (~50 min): prints code, f1_hz, f2_hz, i2_i1, power_nw
     make test       # the test command: build, unit tests, logic tests, then signoff run (CI runs this)
 
 `.ci/run` installs what these use (apt: make; PyPI: numpy, scipy,
@@ -115,23 +125,24 @@ takes from the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys,
 
 ## CPU time of the benches
 
-Wall time of each run in that sign-off run on 8 cores; each ngspice run is
-single-threaded and no more runs than cores went at once, so this is about
-the CPU time of the run. Schematic netlists.
+Wall time of each run in that sign-off run on 8 cores, with up to eight runs
+at once; each ngspice run is single-threaded, so this is about the CPU time
+of the run. Schematic netlists.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cgen_dc (one run; 30 mismatch samples at each corner, 0.23 min each) | 0.2 min | 0.2 min | 0.2 min |
-| cgen_loop | 0.1 min | 0.1 min | 0.1 min |
-| startup | 2.5 min | 1.0 min | 1.1 min |
-| fll_loop | 2.0 min | 0.4 min | 18.1 min (fixed VC points; ~2 min with the points by corner) |
-| convert | 32.5 min | 24.4 min | stopped at its 40 min limit |
-| line (tt only) | 19.2 min | | |
+| cgen_dc (one run; 30 mismatch samples at each corner, about as long each) | 0.1 min | 0.1 min | 0.1 min |
+| cgen_loop | 0.05 min | 0.02 min | 0.03 min |
+| startup | 1.0 min | 0.5 min | 0.5 min |
+| fll_loop | 4.8 min | 1.8 min | 4.7 min |
+| convert | 47 min (DONE at 6.07 ms: 7.7 min per simulated ms) | 41 min (DONE at 6.56 ms: 6.3 min per ms) | stopped at its 60 min limit (the loops do not lock) |
+| line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | 21.6 min wall, 43 CPU min | | |
 | logic, reset (no corner) | 0.1 min | | |
 
-The whole run took ~45 minutes; the planted faults 12 s. CI aims at 30
-minutes: the whole-circuit runs are the open item `ci-time` in
-`signoff/pending`. `make convert` alone takes about half an hour.
+`.ci/run` took 62 minutes in all, most of it the ff_hot conversion running
+to its limit; the planted faults took 6 s. CI aims at 30 minutes: the whole-circuit runs are the
+open item `ci-time` in `signoff/pending`. `make convert` alone takes about
+50 minutes.
 
 ## Documents
 
