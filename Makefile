@@ -1,12 +1,11 @@
-# Celsius-Ladder: build, tests and sign-off.
-#   make test      everything CI runs: build, unit tests, logic tests, sign-off
-#   make convert   one whole conversion on transistors at tt (prints code, f1, f2, I2/I1, power)
-#   make signoff   signoff run, whole, on signoff/celsius.toml
+# ==========================================================================
+# Makefile: build, tests and sign-off of Celsius-Ladder
+# ==========================================================================
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := rtl/celsius_logic.sv
 
-.PHONY: all build cosim netlist unit rtl-test signoff test convert pending clean
+.PHONY: all build cosim netlist unit rtl-test signoff test convert loops crossings pending clean
 
 all: build
 
@@ -30,7 +29,9 @@ unit:
 rtl-test:
 	$(MAKE) -C tests/rtl
 
-signoff: build
+# Signoff builds nothing: the drawn core comes first.
+signoff: build layout
+	signoff run signoff/cgen.toml
 	signoff run signoff/celsius.toml
 
 test: build unit rtl-test signoff pending
@@ -38,9 +39,21 @@ test: build unit rtl-test signoff pending
 convert: build
 	signoff sim signoff/celsius.toml convert --corner tt
 
+# Runs outside CI, on benches/extra.toml: both loops' spread at tt, and
+# each block's shortest bench at the crossings of the ranges.
+CROSSINGS := x_ss_cold_typ_rc,x_ff_hot_low_vdd,x_ss_low_rc,x_ff_high_rc
+loops:
+	signoff sim benches/extra.toml loops --corner tt --out build/loops
+
+crossings:
+	signoff sim benches/extra.toml cgen_dc cgen_loop startup fll_loop --samples 0 \
+	  --corner $(CROSSINGS) -j 4 --out build/crossings
+
 pending:
 	@echo "== signoff/pending =="
 	@cat signoff/pending
 
 clean:
 	rm -rf build
+
+include layout/cgen.mk

@@ -12,9 +12,9 @@
 * The corner (models, temperature, vdd) comes from the sign-off header that
 * benches/fll_loop.sh puts in front of this body, with the cells famp and vco.
 * VC points per ring: VCA and VCB, set by benches/fll_loop.sh for the corner
-* near its lock points (0.29-0.30 V at tt; higher at ss, 0 C, where a ring
-* at 0.27 V gave too few edges in the run; lower at ff, 70 C, where 0.36 V
-* ran the rings at MHz and the run took tens of minutes); the vco's
+* around its lock points (0.29-0.32 V at tt, 0.35-0.38 V at ss, 0 C,
+* 0.20-0.23 V at ff, 70 C: a point far below gives too few edges in the
+* run, one far above runs the rings at MHz for tens of minutes); the vco's
 * exponential law carries K to the lock frequency. TSTOP, the length of
 * each vco run, is set there too.
 * trtol 0.03 as in the convert bench (doc/notes fll-solver-trtol)

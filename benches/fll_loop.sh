@@ -7,11 +7,13 @@
 set -eu
 dir="$SIGNOFF_DIR"
 deck="$dir/fll_blocks_run.sp"
-# VC test points near the corner's lock points (see benches/fll_blocks.sp).
-# Run length: the fast corner's rings give their edges within 0.3 ms.
+# VC test points around the corner's lock points (see benches/fll_blocks.sp):
+# rings 1 and 2 lock near 0.29 and 0.32 V at tt, 0.35 and 0.38 V at ss,
+# 0 C, 0.20 and 0.23 V at ff, 70 C. Run length: ring 1 at the fast corner's
+# lower point (~15 kHz) gives its fifth edge within 0.4 ms.
 case "$SIGNOFF_PROCESS" in
-  ss) vca=0.30 vcb=0.36 tstop=1.5m ;;
-  ff) vca=0.20 vcb=0.26 tstop=0.3m ;;
+  ss) vca=0.32 vcb=0.38 tstop=1.5m ;;
+  ff) vca=0.18 vcb=0.24 tstop=0.5m ;;
   *)  vca=0.27 vcb=0.33 tstop=1.5m ;;
 esac
 {

@@ -15,7 +15,7 @@ deck() {
     echo ".include \"$SIGNOFF_NETLIST\""
     echo ".include \"$root/cells/cfc.spice\""
     echo ".include \"$root/cells/celsius.spice\""
-    [ -n "$3" ] && echo ".param vsup=$3"
+    [ -n "$3" ] && echo ".param vsup=$3 tstop=4.05m"
     grep -v '^\.end *$' "benches/$2" | sed '1d'
     echo ".end"
   } > "$dir/$1/run.sp"

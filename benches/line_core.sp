@@ -1,4 +1,4 @@
-* line_core: the whole analog core on one supply, for the line bench
+* line_core: the whole analog core on one supply (benches line and loops)
 *
 * nbias, cgen and both loops (celsius) on transistors. The supply (vsup, set
 * by benches/line.sh) ramps from 0 in 10 us with EN low, so the initial
@@ -6,13 +6,14 @@
 * a 1 ns edge and follows the supply. VREF is 128 mV through 10 kohm with
 * 1 pF at the pin. CK1 and CK2 carry the logic's clock inputs as an
 * estimated 15 fF each (six standard-cell inputs and their wire). Writes
-* line_core.dat (time ck1 ck2).
+* line_core.dat (time ck1 ck2). Run length tstop from the calling script.
 
 * gear: trapezoidal steps ring in the currents of sources holding nodes
 * KLU and reltol 1e-3 for run time, as in the convert bench
 * trtol 0.03 as in the convert bench (doc/notes fll-solver-trtol)
 .option method=gear klu reltol=1e-3 trtol=0.03
 .param ten=20u
+.csparam tstop_v={tstop}
 
 Vsup vsup 0 pwl(0 0 10u {vsup})
 Ven  sen  0 pwl(0 0 {ten} 0 {ten+1n} {vsup})
@@ -29,7 +30,7 @@ set wr_singlescale
 * 15 digits: steps of ~1e-14 s, which 10 digits of ~4e-3 s merge
 option numdgt=15
 save ck1 ck2
-tran 1u 4.05m 0 1u
+tran 1u $&tstop_v 0 1u
 wrdata line_core.dat ck1 ck2
 .endc
 .end

@@ -8,7 +8,11 @@
 * pulls A1 down and XP1 turns on harder: the pair fires in ns and B1 resets
 * the latch. Now A1 is held and A2 ramps, and so on. The idle ramp is held
 * for a whole half-period, so nothing depends on a pulse width.
-*   f_CK = f_QL = I_s / (2 C_A dV),  dV = VSG(I_h) ~ 0.5 V (not VDD)
+*   f_CK = f_QL = I_s / (2 C_A dV),  dV = VSG(I_h) ~ 0.6-0.8 V (not VDD)
+* Every PMOS on A and B is long or hvt: at ff, 70 C a short pfet_01v8 of
+* 0.42 um leaks ~1.5 nA with VSG = 0, above both the holder (1.2 pA at
+* VC = 0.05 V) and the starver, and the ring ran at ~200 kHz whatever VC
+* was (doc/notes fll-vco-ff-floor).
 * CK's duty is set by the two ramps' match (50 % nominal); the switched
 * capacitor's charge per period depends on it through the ripple on IIN, so
 * the two halves carry equal devices. (A divide-by-two for an exact 50 %
@@ -35,28 +39,34 @@ XCL VCI enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd
 * ---- ramp 1, active while QL is high ----
 * starver: fingers of 0.42/8 (long L: output resistance, matching)
 XR1 A1 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-* ramp capacitor: MIM 2 x 2 um (~9 fF), the larger part of A's load
-XCA1 A1 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* No ramp capacitor: A's load is XP1's gate (~3.7 fF), the junctions and the
+* wire, ~8 fF at ws = 1.68. With the long detector the swing dV is ~3x the
+* short one's, so the 9 fF MIM the first core had would cut f and raise the
+* charge per period by the same factor.
 * detector pair and holder (holder at a fixed width: the fire point and the
 * ramp swing do not move with ws)
-XP1 B1 A1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XP1 L=1: off current ~2 pA at ff, 70 C (1.5 nA at L=0.15); fires at
+* VSG ~0.75 V at tt, ~0.8 V at ss, 0 C (VDD 1.62 V), ~0.6 V at ff, 70 C
+XP1 B1 A1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN1 A1 B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XH1 B1 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* held while the latch says ramp 2: A1 to VDD, B1 to VSS, ~5x the pair's
-* width. A hold starts only once the latch has decided: HI1 is high only when
+* held while the latch says ramp 2: A1 to VDD, B1 to VSS. A hold starts
+* only once the latch has decided: HI1 is high only when
 * QL is below ~0.4 V, HI2 only when QLB is (low-threshold inverters below).
 * Until then the fired detector keeps setting the latch. (Holds taken from
 * QL through ordinary inverters switched at the latch's own metastable
 * point, withdrew the set, and left QL and QLB both at 0.86 V, ~30 uA.)
-XS1 A1 H1B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XS1 hvt, minimum size: ~7 pA off at ff, 70 C (1.5 nA as a short pfet_01v8),
+* and little channel charge to throw onto A when it lets go (a W=2 L=0.5 hold
+* lifted A ~0.2 V above VDD, a dead time at the start of every ramp)
+XS1 A1 H1B VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1 B1 HI1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- ramp 2, active while QL is low, the same ----
 XR2 A2 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XCA2 A2 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XP2 B2 A2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 B2 A2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2 A2 B2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XH2 B2 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2 A2 H2B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 A2 H2B VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2 B2 HI2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- detector outputs to the latch: B through a high-threshold inverter
 * (long weak NMOS against a strong PMOS, trip ~1 V) and an inverter, so the
@@ -91,9 +101,9 @@ XH2P HI2 QLB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1
 XH2N HI2 QLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XH2Q H2B HI2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XH2R H2B HI2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* EN low: ramps at VDD, detectors at VSS
-XAE1 A1 EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAE2 A2 EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* EN low: ramps at VDD (L=0.5: off current at ff, 70 C), detectors at VSS
+XAE1 A1 EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAE2 A2 EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBE1 B1 enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBE2 B2 enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output buffer: CK = QL through two inverters; CK drives the scr phases,

@@ -5,7 +5,7 @@ The plan (architecture rev. A) was reviewed before any design work by
 reviewers who had only the specification and the plan; rev. B carries the
 fixes. A second review of rev. B, also by reading alone, raised three more
 cases (S1..S3). A review of the first whole circuit (rev. C, R11..R22) is
-entered here row by row as its fixes are built; so far R13. This table keeps each failing case, its severity, the fix or
+entered here row by row with what is built of each. This table keeps each failing case, its severity, the fix or
 the reason for none, and the bench and row of ``signoff/celsius.toml`` that
 covers it. "Bench" names a deck under ``benches/``; "row" a row of the
 locked limits. Whether a covering row is met today is in ``signoff/pending``
@@ -138,10 +138,77 @@ and in the README's table of results, not here.
      - Locked loops were not periodic: CK periods varied 1.2-1.5 % (loop 1)
        and 4.2-4.9 % (loop 2) period to period in convert at tt, so lock_ms
        printed nan and the line bench refused its figure.
-     - Built so far: the benches that run the vco in a transient (convert,
-       line, fll_blocks) set ngspice's trtol to 0.03, which resolves the
-       vco's fire; the analog core alone at tt then spreads 0.06 % and
-       0.02 % (doc/notes fll-solver-trtol). The circuit-side items of the
-       review (the scr step through the proportional path, the ring vco of
-       R14) are not built.
-     - bench convert: row lock; bench line: row line_sensitivity.
+     - Built: the benches that run the vco in a transient (convert, line,
+       loops, fll_blocks) set ngspice's trtol to 0.03, which resolves the
+       vco's fire (doc/notes fll-solver-trtol). The loops bench runs the
+       analog core with both controls: at tt, schematic, trtol 0.03 gives a
+       period spread of 0.045 % and 0.023 % and f2/f1 over 16-period
+       windows within 0.0004 %; the default control 1.3 % and 3.6 %. Not
+       built: the circuit-side items (the scr step through the proportional
+       path, the ring vco of R14).
+     - bench convert: row lock; bench line: row line_sensitivity; make
+       loops (bench loops of benches/extra.toml, outside CI).
+   * - R14
+     - serious
+     - The specification names a current-starved ring; the vco is a
+       two-ramp relaxation core with a latch. At ff_hot its detector leaked
+       enough to fire without the ramp, so both rings ran near 200 kHz at
+       any VC and the loops never locked.
+     - Built: the two-ramp core kept, with a long-channel detector (L = 1),
+       hvt holds and no ramp MIM: no leakage floor at ff_hot (ring 1 gives
+       no edge at VC = 0.05 V in 0.6 ms, 20.9 kHz at 0.20 V), period spread
+       <= 0.001 % alone at every corner (doc/notes fll-vco-ff-floor,
+       fll-vco-long-detector). The ring is not built: a bare three-stage
+       starved ring at 20 kHz has microsecond edges, and making ns CK edges
+       from them without crowbar current needs the same detector and latch
+       that the two-ramp core has; the README and datasheet are to say so
+       with a comparison on one bench, which is not run.
+     - bench fll_loop: row fll_stability; bench convert: rows lock, code;
+       make loops.
+   * - R15
+     - serious
+     - CI took over an hour on 8 cores; convert ran 8 ms where DONE comes
+       near 5.4 ms, and did not finish at ff_hot.
+     - Built: convert stops ~1 us after DONE (ngspice ``stop when``); one
+       kit cell of each kind on each clock, the rest of the pin load as the
+       kit's transistors (doc/notes convert-cpu-profile). The ff_hot run
+       was slow because both rings ran near 200 kHz there (R14's vco
+       floor). Not met: the CI time (open item ci-time).
+     - README's CPU table from the CI run.
+   * - R16
+     - serious
+     - Logic power comes from a Liberty reader and power formula of the
+       project's own.
+     - Not built: OpenSTA's report_power with the run's activity (open item
+       flow).
+     - bench convert: row power.
+   * - R17
+     - serious
+     - The counters are ripple counters; without generated clocks the paths
+       behind stage 0 are unconstrained.
+     - Not built: the logic's flow with generated clocks and a count of
+       unconstrained endpoints (open item flow).
+     - flow rows.
+   * - R18
+     - serious
+     - Development decks under benches/ carried paths of one machine and ran
+       outside signoff; the review table claimed sizing that was not built.
+     - Built: the four development decks (two-loop pair, two of nbias, the
+       logic alone in d_cosim) are removed; every deck under benches/ is a
+       registered bench of signoff/celsius.toml or of benches/extra.toml
+       (make loops, make crossings). This table says what is built.
+     - CI on a clean clone.
+   * - R20
+     - serious
+     - A budget of <= 1 mV of scr step on VC cannot meet the 2 ms lock.
+     - Budget dropped. What reaches f2/f1 is the loops' difference in
+       mean-to-sample ratio, C_SC/C_IN- times the duty mismatch. Not built:
+       the mismatch run of that difference (open item vco-duty).
+     - bench convert: row code; make loops (ratio windows).
+   * - R22
+     - serious
+     - Stopping at DONE leaves convert over its CPU budget (<= 25 CPU
+       minutes a whole-circuit run).
+     - Built: as R15. Not met: with trtol 0.03 the analog core costs 5 to
+       9 CPU minutes per simulated ms (open item ci-time).
+     - README's CPU table from the CI run.

@@ -19,7 +19,7 @@ Pair k is reset by T_k only once the other latch output is high, and S_k is
 NMOS pair (a1n, a2n) on B2 breaks the both-fired state if it ever occurs.
 
 **Open.** The balanced latch state (Q1 = Q2 = 0.81 V, 53 µA) is still met in
-the two-loop run at tt (benches fll_pair, after the halves were made equal and
+the two-loop run at tt (a development deck since removed, after the halves were made equal and
 the breaker added): ring 2's core stops at 1.5 ms, and ring 1's frequency
 wanders by +-10 % over 0.4 ms windows in the same run; lengthening
 T_k and S_k (L=2) to widen the set pulse made the simulation crawl (tiny

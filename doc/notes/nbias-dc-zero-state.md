@@ -1,6 +1,6 @@
 # nbias: the DC operating point found the zero-current state at ss
 
-**Seen.** In benches/nbias_dc.sp at ss, 1.62 V, 0 C the `op` and the
+**Seen.** In a development deck of nbias (two copies, outputs on PMOS diodes; since removed) at ss, 1.62 V, 0 C the `op` and the
 supply sweep gave I_R = 0.07 nA and a line regulation of 548 %/V, after
 "gmin stepping failed" and "source stepping failed".
 

@@ -29,7 +29,7 @@ EN at tt. The tail was one slow pole, tau ~ 235 us.
 - CP bias sink doubled (2 series units instead of 4, ~0.1 nA).
 - Branch current ~1.5 nA (core 4.6 nA at tt, inside the 3-5 nA budget).
 
-**Result** (benches/nbias_dc.sp, 1 % of the final I_R and I_BC): after the
+**Result** (development deck of nbias, since removed; 1 % of the final I_R and I_BC): after the
 supply ramp 0.229 / 0.216 / 0.208 ms at tt / ss_cold / ff_hot, after EN
 0.186 / 0.228 / 0.183 ms; ff at 1.62 V and 70 C: 0.214 / 0.189 ms.
 Speed still rests mainly on the branch current; a later cut that needs
