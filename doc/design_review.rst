@@ -133,6 +133,30 @@ and in the README's table of results, not here.
      - cal_error_c is taken on I2OUT/I1OUT, each output held at VREF as its
        loop holds it; I(MB1)/I(MA1) stays the reference of code_error.
      - bench cgen_dc: row cal_error.
+   * - R11, R21
+     - blocker
+     - The servo's offset reached VD1 through MA1's gate (sigma 1.21 mV at
+       tt); the first fix's sizes missed 0.2 mV.
+     - Built: MA1's gate from VR; 24 foot follower units, 2 a level, each two
+       W=2 L=20 lvt in series (the kit has no model above L = 20.2 um);
+       stack and MB1 W=60 L=6 nf=6. Schematic, 30 seeds: sigma 0.141 mV
+       (tt), 0.124 mV (ff_hot) at 0 C; ss_cold still drifts (pending).
+     - bench cgen_dc: rows vd1, vd1_mismatch, vd1_tc, cal_error.
+   * - R12
+     - blocker
+     - Some seeds printed VD1 near -0.28 V: a second DC solution.
+     - It is nbias's zero-current state, which a start-up transient does not
+       reach (doc/notes cgen-dc-false-state). Built: cgen_dc retakes such a
+       point from a start-up transient and refuses one still not started.
+     - bench cgen_dc at every corner and seed.
+   * - R19
+     - serious
+     - 30 pw2dn junctions in the schematic simulated nothing and could not
+       match LVS.
+     - Built: none in the schematic; 15 stack wells and 15 dummy wells on
+       I1OUT drawn in one deep n-well (layout/cgen.tcl); the leak waits for
+       the model (open item well-leak).
+     - signoff/cgen.toml: lvs; model error_c (not built).
    * - R13
      - blocker
      - Locked loops were not periodic: CK periods varied 1.2-1.5 % (loop 1)
