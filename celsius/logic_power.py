@@ -45,7 +45,7 @@ import sys
 from dataclasses import dataclass, field
 
 DEFAULT_LIBERTY = os.path.join(
-    os.environ.get("PDK_ROOT", "/opt/pdk"),
+    os.environ.get("PDK_ROOT", "$PDK_ROOT"),  # unset: the read fails, naming the path
     "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 
