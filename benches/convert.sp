@@ -10,8 +10,8 @@
 * periods, 2.01 ms) ends. TEST is high: TCLK1 and TCLK2 follow CK1 and CK2
 * for the tester's own count, without stopping the normal count.
 *
-* The run writes convert.dat (CK1, CK2, TCLK1, TCLK2, BUSY, DONE, the two
-* sensing currents I(MB1) and I(MA1), the supply and VREF currents) and
+* The run writes convert.dat (CK1, CK2, TCLK1, TCLK2, BUSY, DONE, cgen's
+* output currents I2 and I1, the supply and VREF currents) and
 * convert_code.txt (CODE as read at the end); the post script
 * (celsius.convert) prints lock_ms, code_error, tester_diff and power_nw,
 * and f1_hz, f2_hz, i2_i1 and the parts of the power as information.
@@ -54,8 +54,16 @@ Rw0 sw0 win0 1k
 Vtest stest 0 {vdd}
 Rtest stest test 1k
 
-* ---- the IP's analog core
-Xip vdd 0 vref en ck1 ck2 celsius
+* ---- the IP's analog core, as cells/celsius.spice wires it
+* Workaround: ngspice's .probe (a 0 V ammeter in series with one pin) only
+* reaches instances at the top level, so the core's four blocks sit here,
+* with the probes on cgen's outputs I1OUT (pin 7) and I2OUT (pin 8). cgen
+* is drawn and extracted, so its devices have no schematic names to read.
+Xbias vdd 0 en ir ibc ibf1 ibf2 nbias
+Xgen  vdd 0 vref en ir ibc i1 i2 cgen
+Xfll1 vdd 0 vref i1 en ibf1 ck1 cfc ws=1.68
+Xfll2 vdd 0 vref i2 en ibf2 ck2 cfc ws=6.3
+.probe I(Xgen,7) I(Xgen,8)
 
 * ---- transistor loads on CK1 and CK2: the cells that take them in the
 * synthesised logic (CK1: two dfrtp_1 CLK, one dlxtn_1 GATE_N, two and2_0 A;
@@ -131,7 +139,7 @@ Ctclk2 tclk2 0 10f
 .control
 save ck1 ck2 tclk1 tclk2 busy done done_late err c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 save vdd#branch vref#branch
-save @m.xip.xgen.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xip.xgen.xma1.msky130_fd_pr__nfet_01v8[id]
+save xgen:i1out#branch xgen:i2out#branch
 * The run ends ~1 us after DONE (the tester's 64 TCLK1 periods end before
 * it), on DONE through 1 Mohm and 1 pF: stopped on DONE itself, ngspice could
 * halt before the logic's side had written its window record, which it does
@@ -154,15 +162,16 @@ let err_end = err[last] gt 0.9
 echo "code = $&code"
 echo "done_end = $&done_end"
 echo "err_end = $&err_end"
-let imb1 = @m.xip.xgen.xmb1.msky130_fd_pr__nfet_01v8[id]
-let ima1 = @m.xip.xgen.xma1.msky130_fd_pr__nfet_01v8[id]
+* the probes read the current into cgen's pins: out of them is the output
+let i2 = -xgen:i2out#branch
+let i1 = -xgen:i1out#branch
 let idd = -vdd#branch
 let iref = -vref#branch
 set wr_singlescale
 * 15 digits: steps of ~1e-14 s near the edges, which 10 digits of a time
 * near 6e-3 s merge into equal times
 option numdgt=15
-wrdata convert.dat ck1 ck2 tclk1 tclk2 busy done imb1 ima1 idd iref
+wrdata convert.dat ck1 ck2 tclk1 tclk2 busy done i2 i1 idd iref
 echo "$&code $&done_end $&err_end" > convert_code.txt
 .endc
 .end

@@ -270,6 +270,12 @@ XOS    VDD VSS VR G1 PB IBC NB cgen_otal
 * trims PB by the corner's share. 54 source gates load PB with ~2 pF,
 * which the servo's 2 nA tail alone slews at ~1 V/ms (bench startup).
 XPS    PB    HOLDB IBC   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* C_PB (MIM 66 x 66, ~9 pF) from PB to IBC: the servo's dominant pole,
+* below the lvt followers' own (their L = 40 channel at 0.04-2 nA a unit).
+* To IBC, not VDD: shorted by XPS while held, it adds nothing to what
+* nbias charges at start-up. Servo loop 20 -> 68 deg at ss_cold (bench
+* cgen_loop, extracted cell, development run).
+XCPB   PB    IBC   sky130_fd_pr__cap_mim_m3_1 W=66 L=66
 
 * --------------------------------------------------------------------------
 * Regulation of VN at VREF: OTA, pass device, copy to I1OUT
@@ -279,8 +285,11 @@ XOR    VDD VSS VN VREF PG IBC NB cgen_ota
 * Pass device and copy, both drains at ~128 mV; gm_p*R_N ~4 (review R2).
 XMPP   VN    PG    VDD   VDD   sky130_fd_pr__pfet_01v8    W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC   I1OUT PG    VDD   VDD   sky130_fd_pr__pfet_01v8    W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* C_C (MIM 45 x 45, ~4.2 pF) from PG to PREP: dominant pole, UGF ~1.3 kHz.
-XCC    PREP  PG    sky130_fd_pr__cap_mim_m3_1 W=45 L=45
+* C_C (MIM 68 x 68, ~9.6 pF) from PG to PREP: dominant pole, unity gain
+* 1.1-1.2 kHz on the extracted cell, below the pole of the stack's well
+* ladder (15 p-wells of ~0.4 pF on ~2.7 Mohm levels); at 45 x 45 the loop
+* crossed at 1.8-2 kHz with 35-43 deg (doc/notes cgen-extracted-loops).
+XCC    PREP  PG    sky130_fd_pr__cap_mim_m3_1 W=68 L=68
 XPUG   PG    HOLDB VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --------------------------------------------------------------------------

@@ -9,8 +9,8 @@ From the transient record of the convert deck:
                 frequency; the later of CK1 and CK2. A clock that is never
                 inside the band gives lock_ms = nan (a failed row, with the
                 reason on stderr).
-    code error  CODE - N * <I(MB1)> / <I(MA1)>, both currents averaged over
-                the conversion (BUSY rising to DONE rising).
+    code error  CODE - N * <I2> / <I1>, cgen's output currents averaged
+                over the conversion (BUSY rising to DONE rising).
     tester diff the tester's own count minus CODE: rising edges of TCLK2
                 between TCLK1 rising edges k and k + N, k the third TCLK1
                 edge after BUSY rises.
@@ -23,7 +23,7 @@ Command line:
     python3 -m celsius.convert DIR --vdd V [--vref 0.128] [--ten S] [--n 64]
         [--netlist build/celsius_logic.json]
 DIR holds convert.dat (wrdata with one time column: time ck1 ck2 tclk1
-tclk2 busy done imb1 ima1 idd iref), convert_code.txt (CODE DONE ERR) and
+tclk2 busy done i2 i1 idd iref), convert_code.txt (CODE DONE ERR) and
 logic_toggles_window.txt (the d_cosim wrapper's toggle record over the
 conversion window). Prints lock_ms,
 code_error, tester_diff, power_nw and, for information, f1_hz, f2_hz,
@@ -40,7 +40,7 @@ import numpy as np
 
 from celsius import edges
 
-COLUMNS = ["time", "ck1", "ck2", "tclk1", "tclk2", "busy", "done", "imb1", "ima1", "idd", "iref"]
+COLUMNS = ["time", "ck1", "ck2", "tclk1", "tclk2", "busy", "done", "i2", "i1", "idd", "iref"]
 LOCK_BAND = 1e-3
 
 
@@ -129,10 +129,10 @@ def measure(record, code, vdd, vref, t_en, n):
                   f"over {LOCK_PERIODS} periods before the end of the conversion", file=sys.stderr)
         lock.append(math.nan if since is None else since - t_en)
         freq.append(f_final)
-    i2 = edges.average(t, record["imb1"], t_busy, t_done)
-    i1 = edges.average(t, record["ima1"], t_busy, t_done)
+    i2 = edges.average(t, record["i2"], t_busy, t_done)
+    i1 = edges.average(t, record["i1"], t_busy, t_done)
     if not (i1 > 0 and i2 > 0):
-        raise ConvertError(f"sensing currents not positive: I(MB1) = {i2}, I(MA1) = {i1}")
+        raise ConvertError(f"output currents not positive: I2 = {i2}, I1 = {i1}")
     ratio = i2 / i1
     tester = tester_count(t, record["tclk1"], record["tclk2"], threshold, hysteresis, t_busy, n)
     power = edges.average(t, record["idd"], t_busy, t_done) * vdd + edges.average(t, record["iref"], t_busy, t_done) * vref

@@ -47,8 +47,9 @@ set load_l       16
 set tail_w       2      ;# OTA tail
 set tail_l       8
 set ota_split    2      ;# units a pair or shift is cut into (ABBA)
-set cc_side      45     ;# MIM C_C
+set cc_side      68     ;# MIM C_C
 set cbk_side     5      ;# MIM C_BOK
+set cpb_side     66     ;# MIM C_PB
 
 # Drawing pitches (um).
 set gap          1.5    ;# between device outlines in a row
@@ -525,7 +526,7 @@ lappend logic_items [list mos $bk1 {BOK IBC VDD VDD}] [list mos $nb {BOK NB VSS 
     [list mos $gp {HOLDB HOLD VDD VDD}] [list mos $gn {HOLDB HOLD VSS VSS}]
 
 # MIM capacitors, top plate first.
-set mims [list [list [mim_cell $cc_side] PREP PG] [list [mim_cell $cbk_side] BOK VSS]]
+set mims [list [list [mim_cell $cc_side] PREP PG] [list [mim_cell $cpb_side] PB IBC] [list [mim_cell $cbk_side] BOK VSS]]
 
 
 # --------------------------------------------------------------------------

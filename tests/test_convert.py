@@ -67,8 +67,8 @@ def record_for(lock1, lock2, ratio=3.75, code=241):
         "tclk2": square(t, e2, 0.5 / 75e3),
         "busy": np.where(t >= 2.2e-3, VDD, 0.0),
         "done": np.where(t >= 5.6e-3, VDD, 0.0),
-        "imb1": np.full_like(t, 12e-9),
-        "ima1": np.full_like(t, 12e-9 / ratio),
+        "i2": np.full_like(t, 12e-9),
+        "i1": np.full_like(t, 12e-9 / ratio),
         "idd": np.full_like(t, 100e-9),
         "iref": np.full_like(t, 1e-9),
     }
