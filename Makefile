@@ -5,7 +5,7 @@ PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := rtl/celsius_logic.sv
 
-.PHONY: all build cosim netlist unit rtl-test signoff test convert loops crossings pending clean
+.PHONY: all build cosim netlist unit rtl-test signoff test convert loops duty crossings pending clean
 
 all: build
 
@@ -39,11 +39,16 @@ test: build unit rtl-test signoff pending
 convert: build
 	signoff sim signoff/celsius.toml convert --corner tt
 
-# Runs outside CI, on benches/extra.toml: both loops' spread at tt, and
-# each block's shortest bench at the crossings of the ranges.
+# Runs outside CI, on benches/extra.toml: both loops' spread at tt, the
+# rings' duty over mismatch, and each block's shortest bench at the
+# crossings of the ranges.
 CROSSINGS := x_ss_cold_typ_rc,x_ff_hot_low_vdd,x_ss_low_rc,x_ff_high_rc
 loops:
 	signoff sim benches/extra.toml loops --corner tt --out build/loops
+
+# Both rings' duty over 30 mismatch seeds at tt (design review R20).
+duty:
+	signoff sim benches/extra.toml vco_duty --corner tt --samples 30 -j 2 --out build/duty
 
 crossings:
 	signoff sim benches/extra.toml cgen_dc cgen_loop startup fll_loop --samples 0 \

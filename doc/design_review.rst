@@ -140,7 +140,12 @@ and in the README's table of results, not here.
      - Built: MA1's gate from VR; 24 foot follower units, 2 a level, each two
        W=2 L=20 lvt in series (the kit has no model above L = 20.2 um);
        stack and MB1 W=60 L=6 nf=6. Schematic, 30 seeds: sigma 0.141 mV
-       (tt), 0.124 mV (ff_hot) at 0 C; ss_cold still drifts (pending).
+       (tt), 0.124 mV (ff_hot) at 0 C. Extracted cell, 30 seeds (development
+       sign-off run of 0993bf7): 7.63-8.42 mV at tt and ff_hot, one tt seed
+       refused as not started; at ss_cold one seed reaches 10.29 mV at 70 C
+       and four are refused (pending vd1_mismatch). The servo sets each follower to
+       39 pA at ss_cold and 2.2 nA at ff_hot, against the 1 nA the sizes
+       assumed (doc/notes cgen-follower-current).
      - bench cgen_dc: rows vd1, vd1_mismatch, vd1_tc, cal_error.
    * - R12
      - blocker
@@ -226,9 +231,13 @@ and in the README's table of results, not here.
      - serious
      - A budget of <= 1 mV of scr step on VC cannot meet the 2 ms lock.
      - Budget dropped. What reaches f2/f1 is the loops' difference in
-       mean-to-sample ratio, C_SC/C_IN- times the duty mismatch. Not built:
-       the mismatch run of that difference (open item vco-duty).
-     - bench convert: row code; make loops (ratio windows).
+       mean-to-sample ratio, C_SC/C_IN- times the duty mismatch. Built: the
+       mismatch run of that difference (make duty: bench vco_duty of
+       benches/extra.toml, both rings at their tt lock VC, 30 seeds). Not
+       met: f2/f1 moves by -0.97 to +0.85 % (sigma 0.37 %; duty sigma 0.98 %
+       and 0.49 %) against 0.05 % (development run, schematic; open item
+       vco-duty).
+     - bench convert: row code; make loops (ratio windows); make duty.
    * - R22
      - serious
      - Stopping at DONE leaves convert over its CPU budget (<= 25 CPU

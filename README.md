@@ -31,78 +31,68 @@ d_cosim (Icarus). Measurement code is in `celsius/`, with tests in `tests/`.
 
 ## Status
 
-This is the first whole circuit, on first-cut transistors, simulated as
-schematics (with junction areas and estimated wire loads); nothing is drawn
-or extracted yet. See "Results" for what is met and `signoff/pending` for
-every row, cell and fault that is not, each with its reason.
+The first whole circuit, on first-cut transistors. The core, the current
+generator `cgen`, is drawn (`layout/cgen.tcl`, a Magic Tcl script; `make
+layout`) and passes DRC, LVS and capacitance extraction in its own sign-off
+(`signoff run signoff/cgen.toml`); every row on cgen simulates the extracted
+cell. The other blocks are simulated as schematics with junction areas and
+estimated wire loads. See "Results" for what is met and `signoff/pending`
+for every row, cell and fault that is not, each with its reason.
 
 Every transient bench that runs the vco sets ngspice's `trtol=0.03`. With
 the default the solver placed the vco's fire anywhere inside a long step,
 and the CK periods varied by 1-4 % from one period to the next; with 0.03
 they vary by less than 0.1 % (doc/notes, fll-solver-trtol). It costs about
-eight times the CPU time per simulated millisecond of the analog core; a
-conversion at tt now takes 47 CPU minutes, against 32.5 before, when the run
-went on to 8 ms with nine kit cells on the clocks.
+eight times the CPU time per simulated millisecond of the analog core.
 
 ## Results
 
-All figures below are from one sign-off run (`signoff run
-signoff/celsius.toml`, inside `.ci/run` on a clean clone of commit f182f90,
-8 cores) on the **schematics** of every block: nothing is drawn or extracted
-yet. The table is signoff's own `spec/table.md` of that run, copied here.
-"Worst" is the worst value over the corners (tt: 1.8 V, 27 C; ss_cold:
-ss, 1.62 V, 0 C, high R and C; ff_hot: ff, 1.98 V, 70 C, low R and C).
-The final commit differs from f182f90 in comments, notes, this README and
-the reasons in `signoff/pending` only.
+The figures below are from one development sign-off run (`signoff run
+signoff/celsius.toml` on a clean work tree of commit 0993bf7, 8 cores).
+cgen is the extracted cell (Magic, capacitance only) in every row on it;
+nbias, famp, scr, vco and the logic's clock-pin cells are schematics. The
+table follows signoff's own `spec/table.md` of that run; its "met on the
+schematic" reads "met" here, with the netlist named in the last column.
+"Worst" is the worst value over the corners (tt: 1.8 V, 27 C; ss_cold: ss,
+1.62 V, 0 C, high R and C; ff_hot: ff, 1.98 V, 70 C, low R and C).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Sensing drain voltage at the corner | at least 7, at most 9 | 7.7206 | mV | ff_hot | 7.7206 | 8.077 | met on the schematic |
-| Sensing drain voltage over mismatch, every corner | at least 7, at most 9 | -304.12 | mV | ss_cold sample 20 | -304.12 | 11.555 | missed on the schematic |
-| Temperature coefficient of the sensing drain voltage, 0 to 70 C, box method | at most 150 | 236.03 | ppm/C | ss_cold | 29.201 | 236.03 | missed on the schematic |
-| I2/I1 error over 0 to 70 C after a line through the 10 and 60 C points | at least -2, at most 2 | -0.31622 | C | ss_cold | -0.31622 | 0.26348 | met on the schematic |
-| Phase margin of the drain-voltage regulation loop (OTA, pass device, stack) | at least 45 | 92.383 | deg | ss_cold | 92.383 | 105.32 | met on the schematic |
-| Current generator and its bias settled after the supply ramps with the block enabled | at most 1 | 1.0718 | ms | tt | 0.45229 | 1.0718 | missed on the schematic |
-| Both frequency-locked loops locked after enable | at most 2 |  | ms |  |  |  | not measured |
-| Code over 64 periods of f1 against 64*I2/I1, typical corner alone | at least -2, at most 2 | -0.090507 | counts | tt | -0.090507 | -0.090507 | met on the schematic |
-| Code over 64 periods of f1 against 64*I2/I1, every corner | at least -2, at most 2 |  | counts |  |  |  | not measured |
-| Count gated by the tester in test mode against the normal code | at least -1, at most 1 |  | LSB |  |  |  | not measured |
-| Power from the supply and VREF, typical, 27 C, 1.8 V | at most 350 | 287.08 | nW | tt | 287.08 | 287.08 | met on the schematic |
-| Change of the calibrated temperature per volt of supply, 1.62 to 1.98 V | at most 2 | 5.0127 | C/V | tt | 5.0127 | 5.0127 | missed on the schematic |
-| Phase margin of each frequency-locked loop, linearised from block simulations at the corner | at least 45 | 55.78 | deg | ss_cold | 55.78 | 96.08 | met on the schematic |
-| Model against transistors on f2/f1 | at least -0.3, at most 0.3 |  | % |  |  |  | not measured |
-| RMS resolution with a window of 2^11 periods of f1, model, noise estimated from .noise | at most 100 |  | mK |  |  |  | not measured (stretch) |
-| Error over 0 to 70 C after calibration at 10 and 60 C, model | at least -1, at most 1 |  | C |  |  |  | not measured (stretch) |
-| Failed checks of the self-checking logic bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
-| Checks made by the logic bench | at least 100 | 350 | checks | tt | 350 | 350 | met |
-| Outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Violations left by the stock OpenROAD flow's detailed router | at most 0 |  | violations |  |  |  | not measured |
-| On-chip variation derate used in the flow's timing | at least 5 |  | % |  |  |  | not measured |
-| flow_setup_slow | at least 0 |  | ns |  |  |  | not measured |
-| flow_hold_slow | at least 0 |  | ns |  |  |  | not measured |
-| flow_setup_fast | at least 0 |  | ns |  |  |  | not measured |
-| flow_hold_fast | at least 0 |  | ns |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Status | cgen |
+|---|---|---|---|---|---|---|
+| VD1 at the corner | 7 to 9 | 7.9188 (7.9188 to 8.0342) | mV | ff_hot | met | extracted |
+| VD1 over 30 mismatch seeds, every corner | 7 to 9 | 10.285 at ss_cold seed 8; 5 seeds refused | mV | ss_cold | missed | extracted |
+| TC of VD1, 0 to 70 C | at most 150 | 140.51 | ppm/C | ss_cold | met | extracted |
+| I2/I1 error after a line through 10 and 60 C | -2 to 2 | -0.587 | C | ss_cold | met | extracted |
+| Phase margin of cgen's loops (regulation, servo) | at least 45 | 64.99 | deg | tt | met | extracted |
+| Start-up from the supply ramp and from EN | at most 1 | not settled by 2.1 ms | ms | tt, ss_cold | missed (1.97 at ff_hot) | extracted |
+| Lock of both loops after EN | at most 2 | loop 1 not locked | ms | ss_cold | missed | extracted |
+| Code against 64 x I2/I1, tt | -2 to 2 | no value | counts | tt | not measured (run stopped at its former 60-minute backstop) | extracted |
+| Code against 64 x I2/I1, every corner | -2 to 2 | -13.1 | counts | ss_cold | missed | extracted |
+| Tester's count against the code | -1 to 1 | -3 | LSB | ss_cold | missed | extracted |
+| Power, tt | at most 350 | no value | nW | tt | not measured (as code, tt) | extracted |
+| Line sensitivity, tt | at most 2 | refused: loops not settled by 4.05 ms | C/V | tt | missed | extracted |
+| Phase margin of each FLL (block figures) | at least 45 | 54.74 | deg | ss_cold | met | not used |
+| Model against transistors on f2/f1 | -0.3 to 0.3 | | % | | not built | |
+| Resolution, 2^11 periods, model (stretch) | at most 100 | | mK | | not built | |
+| Error after calibration, model (stretch) | -1 to 1 | | C | | not built | |
+| Logic bench: failed checks / checks made | 0 / at least 100 | 0 / 350 | checks | | met | not used |
+| Outputs unknown after reset | 0 | 0 | outputs | | met | not used |
+| Flow rows (route, derate, setup and hold slack) | | | | | not built | |
 
-The rows lock, code and tester_count read "not measured" because the ff_hot
-conversion gave no value: there the loops do not lock and the run ends at
-its limit (doc/notes, fll-vco-ff-floor). At the other corners the same run
-gave, for the whole conversion (bench convert, schematic):
+The conversion at ss_cold (bench convert, extracted cgen) ran to DONE: code
+117 against 64 x I2/I1 = 130.1, f1 30.9 kHz and f2 59.0 kHz with I1 still
+falling towards its settled value, loop 2 locked at 1.79 ms, power 200.3
+nW (167.7 transistors + 32.6 logic). At tt and ff_hot the run passed the
+60-minute backstop it then had (now 120: see "CPU time"). The start-up of
+the drawn cell is the open problem behind lock, code, tester_count and
+line: the servo runs each lvt follower at 39 pA at ss_cold and 2.2 nA at
+ff_hot, and the gates' nodes settle in ~1 ms at ss_cold
+(doc/notes/cgen-follower-current.md). The schematic cgen before it had
+converted at tt with code error -0.09 counts, lock 1.215 ms and 287.1 nW
+(CI run of f182f90).
 
-| figure | tt | ss_cold |
-|---|---|---|
-| lock_ms (both loops within 0.1 % over 16 periods) | 1.215 | 1.239 |
-| code (64 x I(MB1)/I(MA1)) | 250 (250.09) | 233 (232.85) |
-| code_error, counts | -0.09 | +0.15 |
-| tester_diff, LSB | 0 | 0 |
-| f1, f2 | 19.03 kHz, 74.36 kHz | 16.21 kHz, 58.97 kHz |
-| power_nw (transistors + logic) | 287.1 (252.9 + 34.2) | 198.5 (168.3 + 30.1) |
-
-Power counts the supply and VREF currents of the transistors, the kit's
-clock-pin cells included, and the logic's estimate from its d_cosim toggles
-and the kit's typical Liberty; the row judges it at tt only. The line bench
-at tt gave f2/f1 = 3.9135 at 1.62 V and 3.9002 at 1.98 V, so 5.01 C/V
-against the row's 2 C/V; the current generator's own I2/I1 falls by the same
-0.34 % (doc/notes, line-cgen-supply).
+Both rings' duty over 30 mismatch seeds at tt (`make duty`, schematic vco,
+development run): sigma 0.98 % (ring 1) and 0.49 % (ring 2), moving f2/f1 by
+-0.97 to +0.85 % through C_SC/C_IN-, against 0.05 % (open item vco-duty).
 
 ## Sign-off
 
@@ -115,7 +105,7 @@ is listed in `signoff/pending`.
 
 ## Two commands on a fresh machine
 
-    make convert    # one whole conversion on transistors at tt (~50 min): prints code, f1_hz, f2_hz, i2_i1, power_nw
+    make convert    # one whole conversion on transistors at tt (~1 hour): prints code, f1_hz, f2_hz, i2_i1, power_nw
     make test       # the test command: build, unit tests, logic tests, then signoff run (CI runs this)
 
 `.ci/run` installs what these use (apt: make; PyPI: numpy, scipy,
@@ -125,24 +115,26 @@ takes from the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys,
 
 ## CPU time of the benches
 
-Wall time of each run in that sign-off run on 8 cores, with up to eight runs
-at once; each ngspice run is single-threaded, so this is about the CPU time
-of the run. Schematic netlists.
+Wall time of each run in the development sign-off run of 0993bf7 on 8
+cores, with up to eight runs at once (about the CPU time of the run: each
+ngspice run is single-threaded), cgen extracted.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cgen_dc (one run; 30 mismatch samples at each corner, about as long each) | 0.1 min | 0.1 min | 0.1 min |
-| cgen_loop | 0.05 min | 0.02 min | 0.03 min |
-| startup | 1.0 min | 0.5 min | 0.5 min |
-| fll_loop | 4.8 min | 1.8 min | 4.7 min |
-| convert | 47 min (DONE at 6.07 ms: 7.7 min per simulated ms) | 41 min (DONE at 6.56 ms: 6.3 min per ms) | stopped at its 60 min limit (the loops do not lock) |
-| line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | 21.6 min wall, 43 CPU min | | |
+| cgen_dc (one run; 30 mismatch samples at each corner, about as long each) | 0.1-0.5 min | 0.1-0.5 min | 0.1-0.5 min |
+| cgen_loop | under 0.2 min | under 0.2 min | under 0.2 min |
+| startup | ~10 min | ~7 min | ~14 min |
+| fll_loop (schematics only) | ~5 min | ~6 min | ~6 min |
+| convert | stopped at 60 min (57 CPU min) | 57.7 CPU min (DONE at ~4.1 ms) | stopped at 60 min |
+| line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | ~43 min wall | | |
 | logic, reset (no corner) | 0.1 min | | |
 
-`.ci/run` took 62 minutes in all, most of it the ff_hot conversion running
-to its limit; the planted faults took 6 s. CI aims at 30 minutes: the whole-circuit runs are the
-open item `ci-time` in `signoff/pending`. `make convert` alone takes about
-50 minutes.
+The run took 64 minutes in all, the conversions setting its length. The
+convert bench's time-out is now 120 minutes, a backstop against a hung run
+rather than a budget: a run that stops there gives no figure at all. CI
+aims at 30 minutes (45 at most): the whole-circuit runs' cost is the open
+item `ci-time` in `signoff/pending`. `make convert` alone takes about an
+hour.
 
 ## Documents
 
@@ -150,3 +142,9 @@ open item `ci-time` in `signoff/pending`. `make convert` alone takes about
   with its fix and the bench and row that cover it.
 - `doc/notes/`: each design failure met, with its cause and fix.
 - `signoff/pending`: what is not met or not built yet.
+
+Outside CI: `make layout` (the drawn cgen to build/layout, with
+`make layout-png` for its picture), `make signoff-cgen` (its own sign-off),
+`make loops` (both loops' spread at tt), `make duty` (both rings' duty over
+30 mismatch seeds) and `make crossings` (each block's shortest bench at the
+crossings of the ranges), all on `benches/extra.toml` or `signoff/cgen.toml`.
