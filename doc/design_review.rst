@@ -243,5 +243,8 @@ and in the README's table of results, not here.
      - Stopping at DONE leaves convert over its CPU budget (<= 25 CPU
        minutes a whole-circuit run).
      - Built: as R15. Not met: with trtol 0.03 the analog core costs 5 to
-       9 CPU minutes per simulated ms (open item ci-time).
+       9 CPU minutes per simulated ms on the schematics; with the extracted
+       cgen a conversion took 57.7 CPU minutes at ss_cold and over 57 at tt
+       and ff_hot (development sign-off run of 0993bf7; open item ci-time).
+       The bench's 120-minute time-out is a backstop, not this budget.
      - README's CPU table from the CI run.

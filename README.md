@@ -65,10 +65,10 @@ schematic" reads "met" here, with the netlist named in the last column.
 | Phase margin of cgen's loops (regulation, servo) | at least 45 | 64.99 | deg | tt | met | extracted |
 | Start-up from the supply ramp and from EN | at most 1 | not settled by 2.1 ms | ms | tt, ss_cold | missed (1.97 at ff_hot) | extracted |
 | Lock of both loops after EN | at most 2 | loop 1 not locked | ms | ss_cold | missed | extracted |
-| Code against 64 x I2/I1, tt | -2 to 2 | no value | counts | tt | not measured (run stopped at its former 60-minute backstop) | extracted |
+| Code against 64 x I2/I1, tt | -2 to 2 | +0.501 (code 223 against 222.50) | counts | tt | met (CI run of 627924a) | extracted |
 | Code against 64 x I2/I1, every corner | -2 to 2 | -13.1 | counts | ss_cold | missed | extracted |
 | Tester's count against the code | -1 to 1 | -3 | LSB | ss_cold | missed | extracted |
-| Power, tt | at most 350 | no value | nW | tt | not measured (as code, tt) | extracted |
+| Power, tt | at most 350 | 277.93 (242.75 transistors + 35.19 logic) | nW | tt | met (CI run of 627924a) | extracted |
 | Line sensitivity, tt | at most 2 | refused: loops not settled by 4.05 ms | C/V | tt | missed | extracted |
 | Phase margin of each FLL (block figures) | at least 45 | 54.74 | deg | ss_cold | met | not used |
 | Model against transistors on f2/f1 | -0.3 to 0.3 | | % | | not built | |
@@ -82,7 +82,11 @@ The conversion at ss_cold (bench convert, extracted cgen) ran to DONE: code
 117 against 64 x I2/I1 = 130.1, f1 30.9 kHz and f2 59.0 kHz with I1 still
 falling towards its settled value, loop 2 locked at 1.79 ms, power 200.3
 nW (167.7 transistors + 32.6 logic). At tt and ff_hot the run passed the
-60-minute backstop it then had (now 120: see "CPU time"). The start-up of
+60-minute backstop it then had (now 120: see "CPU time"). With that
+backstop, the CI run of 627924a converted at tt in 76.5 CPU minutes: code
+223 against 222.50 (+0.50 counts), tester's count -1, f1 21.39 kHz and f2
+74.37 kHz, loop 2 locked at 1.17 ms while loop 1 never stayed within 0.1 %
+over 16 periods, power 277.9 nW. The start-up of
 the drawn cell is the open problem behind lock, code, tester_count and
 line: the servo runs each lvt follower at 39 pA at ss_cold and 2.2 nA at
 ff_hot, and the gates' nodes settle in ~1 ms at ss_cold
@@ -125,11 +129,15 @@ ngspice run is single-threaded), cgen extracted.
 | cgen_loop | under 0.2 min | under 0.2 min | under 0.2 min |
 | startup | ~10 min | ~7 min | ~14 min |
 | fll_loop (schematics only) | ~5 min | ~6 min | ~6 min |
-| convert | stopped at 60 min (57 CPU min) | 57.7 CPU min (DONE at ~4.1 ms) | stopped at 60 min |
+| convert (CI run of 627924a, 120-minute backstop) | 76.5 min | 56.4 min (DONE at ~4.1 ms) | 91.1 min |
 | line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | ~43 min wall | | |
 | logic, reset (no corner) | 0.1 min | | |
 
-The run took 64 minutes in all, the conversions setting its length. The
+That run took 64 minutes in all, the conversions stopping at the 60-minute
+backstop they then had; the CI run of 627924a (`.ci/run` on a clean clone,
+8 cores, the backstop at 120) took 96.5 minutes, the ff_hot conversion
+setting its length. At ff_hot it gave code error +0.17 counts, the tester's
+count equal to the code, and 1075 nW (not a row: power is judged at tt). The
 convert bench's time-out is now 120 minutes, a backstop against a hung run
 rather than a budget: a run that stops there gives no figure at all. CI
 aims at 30 minutes (45 at most): the whole-circuit runs' cost is the open
