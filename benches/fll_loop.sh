@@ -11,10 +11,15 @@ deck="$dir/fll_blocks_run.sp"
 # rings 1 and 2 lock near 0.29 and 0.32 V at tt, 0.35 and 0.38 V at ss,
 # 0 C, 0.20 and 0.23 V at ff, 70 C. Run length: ring 1 at the fast corner's
 # lower point (~15 kHz) gives its fifth edge within 0.4 ms.
-case "$SIGNOFF_PROCESS" in
-  ss) vca=0.32 vcb=0.38 tstop=1.5m ;;
-  ff) vca=0.18 vcb=0.24 tstop=0.5m ;;
-  *)  vca=0.27 vcb=0.33 tstop=1.5m ;;
+# ff below 50 C (a crossing of the ranges) takes the typical points: its
+# rings at 0.18 V and 27 C gave fewer than two edges in 0.5 ms.
+temp=$(sed -n 's/^\.temp *//p' "$SIGNOFF_HEADER" | head -1)
+[ -n "$temp" ] || { echo "fll_loop: no .temp in $SIGNOFF_HEADER" >&2; exit 1; }
+warm=$(awk -v t="$temp" 'BEGIN { print (t >= 50) ? 1 : 0 }')
+case "$SIGNOFF_PROCESS.$warm" in
+  ss.*) vca=0.32 vcb=0.38 tstop=1.5m ;;
+  ff.1) vca=0.18 vcb=0.24 tstop=0.5m ;;
+  *)    vca=0.27 vcb=0.33 tstop=1.5m ;;
 esac
 {
   echo "* fll_blocks at corner $SIGNOFF_CORNER"
