@@ -273,7 +273,7 @@ XPS    PB    HOLDB IBC   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=
 * C_PB (MIM 66 x 66, ~9 pF) from PB to IBC: the servo's dominant pole,
 * below the lvt followers' own (their L = 40 channel at 0.04-2 nA a unit).
 * To IBC, not VDD: shorted by XPS while held, it adds nothing to what
-* nbias charges at start-up. Servo loop 20 -> 68 deg at ss_cold (bench
+* nbias charges at start-up. Servo loop 20 -> 71 deg at ss_cold (bench
 * cgen_loop, extracted cell, development run).
 XCPB   PB    IBC   sky130_fd_pr__cap_mim_m3_1 W=66 L=66
 

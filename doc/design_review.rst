@@ -131,7 +131,9 @@ and in the README's table of results, not here.
        unchecked: an I2 copy 0.8 % low at 0 C only gives 2.6 C after
        calibration while cal_error reads 0.3 C.
      - cal_error_c is taken on I2OUT/I1OUT, each output held at VREF as its
-       loop holds it; I(MB1)/I(MA1) stays the reference of code_error.
+       loop holds it. code_error's reference is I2/I1 at cgen's outputs,
+       averaged over the conversion (the drawn cell has no schematic
+       device names to read I(MB1) and I(MA1) from).
      - bench cgen_dc: row cal_error.
    * - R11, R21
      - blocker
