@@ -62,3 +62,5 @@ clean:
 	rm -rf build
 
 include layout/cgen.mk
+include doc/datasheet.mk
+include flow/flow.mk

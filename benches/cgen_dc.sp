@@ -1,17 +1,6 @@
 * ==========================================================================
-* cgen_dc - sensing drain voltage and I2/I1, 0 to 70 C
+* cgen_dc.sp: drain voltage and I2/I1, 0 to 70 C
 * ==========================================================================
-* nbias biases cgen as in the whole circuit; I1OUT and I2OUT are held at
-* VREF, as the loops hold them. One DC sweep, 70..0 C in 10 C steps; the
-* post script prints tc_ppm and cal_error_c (line through 10 and 60 C).
-*
-* nbias + cgen has more than one DC solution (design review R12): the
-* sweep can land where nbias carries no current and cgen stays held. Each
-* point is checked; one that its bias detector (BOK, HOLD) or its stack
-* (G1, VN, V1) calls not started is taken again from a start-up
-* transient at that temperature; one still not started, or not settled
-* (VD1 moving > 20 uV between 2.4-2.7 and 2.7-3.0 ms), refuses the run:
-* no vd1_mv, no table, a message.
 .include ../cells/nbias.spice
 .include ../cells/cgen.spice
 .param vdd=1.8
@@ -53,8 +42,9 @@ let vn    = v(xc.vn)
 let vsup  = v(vdd)
 let n     = length(vd1)
 
-* started: bias detector on, hold off, MB1 biased, VN at VREF, V1 in the stack
-let ok = (bok gt 0.5*vsup) and (hold lt 0.5*vsup) and (g1 gt 0.1) and (abs(vn - 0.128) lt 0.01) and (vd1 gt 1) and (vd1 lt 30)
+* started: bias detector on, hold off, MB1 biased, VN at VREF, V1 in the
+* stack, I1 above 1 nA (doc/notes nbias-mismatch-low-state)
+let ok = (bok gt 0.5*vsup) and (hold lt 0.5*vsup) and (g1 gt 0.1) and (abs(vn - 0.128) lt 0.01) and (vd1 gt 1) and (vd1 lt 30) and (i1 gt 1e-9)
 
 let k = 0
 let refused = 0
@@ -74,7 +64,7 @@ while k < n
     meas tran tr_g1   find v(xc.g1)   at=3m
     meas tran tr_vn   avg v(xc.vn)    from=2.7m to=3m
     meas tran tr_vdd  find v(vdd)     at=3m
-    let tr_ok = (tr_bok gt 0.5*tr_vdd) and (tr_hold lt 0.5*tr_vdd) and (tr_g1 gt 0.1) and (abs(tr_vn - 0.128) lt 0.01) and (tr_vd1 gt 0.004) and (tr_vd1 lt 0.016) and (abs(tr_vd1 - tr_vd1e) lt 2e-5)
+    let tr_ok = (tr_bok gt 0.5*tr_vdd) and (tr_hold lt 0.5*tr_vdd) and (tr_g1 gt 0.1) and (abs(tr_vn - 0.128) lt 0.01) and (tr_vd1 gt 0.004) and (tr_vd1 lt 0.016) and (abs(tr_vd1 - tr_vd1e) lt 2e-5) and (tr_i1 gt 1e-9)
     set s_ok = "$&tr_ok"
     set s_bok = "$&tr_bok"
     set s_hold = "$&tr_hold"
@@ -89,7 +79,7 @@ while k < n
     let i1[k] = $s_i1
     let i2[k] = $s_i2
     if ok[k] = 0
-      echo "cgen_dc: refused: not started at $&tk C after a start-up transient: BOK $s_bok V, HOLD $s_hold V, G1 $s_g1 V, VN $s_vn V"
+      echo "cgen_dc: refused: not started at $&tk C after a start-up transient: BOK $s_bok V, HOLD $s_hold V, G1 $s_g1 V, VN $s_vn V, I1 $s_i1 A"
       let refused = 1
     end
   end

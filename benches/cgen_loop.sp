@@ -1,14 +1,6 @@
-* cgen_loop: phase margin of the current generator's two feedback loops
-*
-* Whole cgen biased by nbias, outputs held at VREF as the loops hold them.
-* Both loops compare a node with a reference through matched level-shift
-* followers at unity feedback, so the loop gain follows from the closed-loop
-* response H of the regulated node to its reference: L = H / (1 - H).
-*  1. Drain-voltage regulation (OTA, pass device, stack): AC on the VREF
-*     source; H = v(VN) / v(VREF pin).
-*  2. Follower-bias servo (servo OTA, PB, replica follower): AC current into
-*     G1 (MB1's gate, the servo's reference); H = v(VR) / v(G1).
-* The post script reads both sweeps and prints pm_deg once for each loop.
+* ==========================================================================
+* cgen_loop.sp: phase margin of cgen's regulation and servo loops
+* ==========================================================================
 .include ../cells/nbias.spice
 .include ../cells/cgen.spice
 .param vdd=1.8

@@ -1,22 +1,6 @@
-* convert: one whole conversion on transistors, N = 64 (WIN = 6)
-*
-* The analog core (nbias, cgen, two cfc loops) as transistors; the logic
-* celsius_logic as RTL in XSPICE d_cosim (Icarus), between adc and dac
-* bridges; CK1 and CK2 also loaded by the kit's transistor netlists of the
-* standard cells that take them in the synthesised logic (review R7).
-* VREF through 10 kohm with 1 pF at the pin; CLK, EN, START, RST_N, WIN and
-* TEST through 1 kohm with 1 ns edges. EN rises at 20 us with START already
-* high, so the conversion begins when the logic's lock delay (66 CLK
-* periods, 2.01 ms) ends. TEST is high: TCLK1 and TCLK2 follow CK1 and CK2
-* for the tester's own count, without stopping the normal count.
-*
-* The run writes convert.dat (CK1, CK2, TCLK1, TCLK2, BUSY, DONE, cgen's
-* output currents I2 and I1, the supply and VREF currents) and
-* convert_code.txt (CODE as read at the end); the post script
-* (celsius.convert) prints lock_ms, code_error, tester_diff and power_nw,
-* and f1_hz, f2_hz, i2_i1 and the parts of the power as information.
-*
-* Needs build/celsius_cosim.vvp (make cosim).
+* ==========================================================================
+* convert.sp: one whole conversion on transistors, N = 64
+* ==========================================================================
 .include ../cells/nbias.spice
 .include ../cells/cgen.spice
 .include ../cells/famp.spice

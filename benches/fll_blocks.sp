@@ -1,23 +1,7 @@
-* fll_blocks: block figures of the frequency-locked loops at one corner, for
-* the sampled-loop phase margin (python3 -m celsius.fll FILE).
-* Writes "name = value" lines (SI units) to fll_blocks.txt in the run folder
-* and echoes them:
-*   famp: a0 (DC gain) and gm (from |A| at 100 Hz, on a 10 pF bench load),
-*         with OUT held at the lock VC by a slow bench servo on INP
-*   replica: g_rep = dI/dV of the REP diode at its bias from IB
-*   vco: f at two VC values per ring; VC at f_lock by log interpolation and
-*        k_vco = f_lock ln(f_b/f_a)/(VC_b - VC_a) (Hz/V), f over 4 or 8 periods
-*   f_lock: I1, I2 / (C_SC VREF) at the nominal 3.2 nA and 12.0 nA
-*   c_in, c_out, c_sc, c_vc: the kit MIM values drawn in cfc and scr
-* The corner (models, temperature, vdd) comes from the sign-off header that
-* benches/fll_loop.sh puts in front of this body, with the cells famp and vco.
-* VC points per ring: VCA and VCB, set by benches/fll_loop.sh for the corner
-* around its lock points (0.29-0.32 V at tt, 0.35-0.38 V at ss, 0 C,
-* 0.20-0.23 V at ff, 70 C: a point far below gives too few edges in the
-* run, one far above runs the rings at MHz for tens of minutes); the vco's
-* exponential law carries K to the lock frequency. TSTOP, the length of
-* each vco run, is set there too.
-* trtol 0.03 as in the convert bench (doc/notes fll-solver-trtol)
+* ==========================================================================
+* fll_blocks.sp: block figures of the frequency-locked loops
+* ==========================================================================
+* trtol: doc/notes fll-solver-trtol
 .option method=gear trtol=0.03
 .param VDDV={vdd} VOUT=0.29 VCV=0.29 WS=1.68
 .csparam vca_v={VCA}

@@ -1,13 +1,11 @@
 #!/bin/sh
-# fll_loop: phase margin of each frequency-locked loop at the sign-off corner,
-# on the sampled-data model of celsius.fll (V_IN- pole, half-period delay),
-# from block figures that benches/fll_blocks.sp measures on famp and vco at
-# that corner. Prints pm_deg once per loop. Fails when a simulation fails,
-# a measure finds nothing, or a figure is missing.
+# ==========================================================================
+# fll_loop.sh: phase margin of each frequency-locked loop
+# ==========================================================================
 set -eu
 dir="$SIGNOFF_DIR"
 deck="$dir/fll_blocks_run.sp"
-# VC test points around the corner's lock points (see benches/fll_blocks.sp):
+# VC test points around the corner's lock points (Benches, section 5):
 # rings 1 and 2 lock near 0.29 and 0.32 V at tt, 0.35 and 0.38 V at ss,
 # 0 C, 0.20 and 0.23 V at ff, 70 C. Run length: ring 1 at the fast corner's
 # lower point (~15 kHz) gives its fifth edge within 0.4 ms.

@@ -1,12 +1,6 @@
-* line_cal: calibration slope of I2/I1 for the line bench
-*
-* nbias and cgen at the corner's supply, I1OUT and I2OUT held at VREF by
-* voltage sources (the level that the loops hold them at), the famp bias
-* outputs loaded as the famps load them. Each temperature is a start-up
-* transient (supply ramp with EN high, as in the start-up bench) and the
-* ratio is that of the two currents averaged over 2.5-3.0 ms. Not an `op`:
-* nbias and cgen have more than one DC solution (doc/notes
-* line-slope-op-state). Writes ratio_10c and ratio_60c to line_cal.txt.
+* ==========================================================================
+* line_cal.sp: calibration slope of I2/I1 for the line bench
+* ==========================================================================
 
 .option method=gear
 

@@ -1,12 +1,6 @@
-* line_core: the whole analog core on one supply (benches line and loops)
-*
-* nbias, cgen and both loops (celsius) on transistors. The supply (vsup, set
-* by benches/line.sh) ramps from 0 in 10 us with EN low, so the initial
-* operating point is the trivial one; EN rises at 20 us through 1 kohm with
-* a 1 ns edge and follows the supply. VREF is 128 mV through 10 kohm with
-* 1 pF at the pin. CK1 and CK2 carry the logic's clock inputs as an
-* estimated 15 fF each (six standard-cell inputs and their wire). Writes
-* line_core.dat (time ck1 ck2). Run length tstop from the calling script.
+* ==========================================================================
+* line_core.sp: the whole analog core on one supply
+* ==========================================================================
 
 * gear: trapezoidal steps ring in the currents of sources holding nodes
 * KLU and reltol 1e-3 for run time, as in the convert bench

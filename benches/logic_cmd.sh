@@ -1,15 +1,7 @@
 #!/bin/sh
-# Command benches of celsius_logic for signoff (no transistor corner bears on
-# an RTL simulation). From the repository root:
-#   sh benches/logic_cmd.sh logic   self-checking bench: prints checks, failures
-#   sh benches/logic_cmd.sh reset   reset test: prints x_outputs
-# Builds the bench from rtl/ and tests/rtl/ with Icarus and runs it. Only the
-# figure lines go to stdout; the bench's log (FAIL lines) goes to stderr.
-# Exits non-zero when the bench does not build, vvp fails, or the bench
-# prints no result: a check that can't run fails. A bench that runs and
-# counts failures exits 0, and the figures carry the verdict.
-# Builds in $SIGNOFF_DIR when set, else in build/rtl (relative: a copy of the
-# project builds in its own tree).
+# ==========================================================================
+# logic_cmd.sh: Icarus benches of the conversion logic
+# ==========================================================================
 set -u
 
 bench=${1:-}

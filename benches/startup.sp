@@ -1,13 +1,6 @@
-* startup: current generator and its bias settling, from a supply ramp and from EN
-*
-* Two copies of nbias + cgen in one run:
-*  A. the supply ramps 0 -> vdd in 10 us with EN tied high (EN follows the
-*     supply through 1 kohm);
-*  B. the supply is up; EN rises at 0.1 ms (1 ns edge, through 1 kohm).
-* Outputs held at VREF as the loops hold them. The post script finds, for
-* each case, when I1OUT and I2OUT last leave a band of 0.1 % around their
-* final values and prints settle_ms twice (A, then B), counted from the
-* start of the ramp and from the EN edge.
+* ==========================================================================
+* startup.sp: cgen and its bias settling from supply and EN
+* ==========================================================================
 .include ../cells/nbias.spice
 .include ../cells/cgen.spice
 .param vdd=1.8

@@ -1,9 +1,6 @@
 * ==========================================================================
 * vco_duty.sp: both rings' duty at their lock points
 * ==========================================================================
-* Each ring alone at the VC where it locks at tt (ring 1 near 0.29 V for
-* f1, ring 2 near 0.32 V for f2), CK loaded as in cfc. What reaches f2/f1 is
-* C_SC/C_IN- times the difference of the duties (design review R20).
 .include ../cells/vco.spice
 .param vdd=1.8
 

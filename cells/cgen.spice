@@ -1,10 +1,7 @@
 * ==========================================================================
-* cgen.spice - current generator: sub-thermal drain voltage and I1, I2
+* cgen.spice: current generator, sub-thermal drain voltage, I1 and I2
 * ==========================================================================
-* A 16-high stack of equal devices at equal VGS divides VN = VREF evenly:
-* VD1 = VN/16 = 8 mV, and I2/I1 = (1 - e^(-VG/UT))/(1 - e^(-VD1/UT)).
-* Every stack gate, MA1's included, comes from an identical lvt follower on
-* one servoed bias (design review R11): a common error scales I1 only.
+* VD1 = VN/16 = 8 mV;  I2/I1 = (1 - e^(-VG/UT))/(1 - e^(-VD1/UT))
 * Mismatch weights (design review R21): foot (e^(VD1/UT) - 1)/n = 0.31
 * mV/mV at 0 C, each upper level 1/16 of that, main OTA offset /16.
 * Sizes in um; ad = as = 0.29 W, pd = ps = 2 (W + 0.29). The kit's lvt and

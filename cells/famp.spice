@@ -1,12 +1,8 @@
-* famp: integrating amplifier of the frequency-locked loop (cfc).
-* PMOS-input transconductor, inputs near 128 mV, output is a current into
-* the loop capacitor at OUT (the integrator); the proportional path is made in
-* cfc (replica diode under C_OUT), so famp itself is a pure gm stage.
-* Self-cascoded input pair and load raise the output resistance so that the
-* DC gain stays >= 55 dB at every corner with ~1 nA in the pair.
-* IB: an external NMOS sink pulls ~2 nA out of IB; MP0 is famp's own diode.
-* EN low: tail and load off, OUT pulled to VSS, no static current.
-* Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) (um).
+* ==========================================================================
+* famp.spice: integrating amplifier of the frequency-locked loop
+* ==========================================================================
+* IB: an external NMOS sink pulls ~2 nA out of IB.
+* Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (um).
 .subckt famp VDD VSS INP INN OUT IB EN
 * enable inverter (EN has fast edges from the logic)
 XMIP enb EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

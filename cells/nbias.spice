@@ -1,38 +1,15 @@
-* nbias: resistorless nanoampere reference of Celsius-Ladder.
-*
-* Self-cascode (SCM) current reference. M1 (bottom, triode) and M2 (top,
-* saturated) share the gate G; M2 is diode-connected. A weak-inversion pair,
-* M3 (3 units, source at VSS) and M4 (24 units, source at X), at equal branch
-* currents sets X ~ UT ln 8 (57 mV at 0 C, 71 mV at 70 C: PTAT). The SCM
-* turns it into a current in moderate inversion,
-* I ~ 2 n mu Cox (W/L)_M2 UT^2 f(8, Q),
-* Q = 1 + 2 S2/S1 = 5, with no threshold voltage in it. Three equal branches
-* of ~1.5 nA (A into G, C into H, D into VP) come from a cascoded PMOS mirror.
-*
-* Every NMOS that must match (M3, M4, the output bottoms) is one unit,
-* W=0.6 L=1, 0.5 nA: the kit's corner shift of VT depends on W, so unequal
-* widths would move X, and the current with it, at the corners. Short units
-* keep the gate load on H, a slow node of the loop, small.
-*
-* Outputs are cascoded copies of M3 (NMOS current sinks), bottoms at H,
-* cascodes at G:
-*   IR  24 units  12 nA     IBC  8 units  4 nA     IBF1, IBF2  4 units  2 nA
-* The low-voltage cascodes hold every bottom at about M3's VDS (0.14-0.19 V)
-* whatever the output voltage: each output is flat within 0.6 % from 0.3 V
-* to 1.5 V at every corner.
-*
-* Start-up: CS (a PMOS gate capacitor from VDD) holds node S high after a
-* supply ramp; MSP precharges S to VDD while EN is low. With S and EN high,
-* MK1 and MK3 pull VP and CP low (every mirror branch on) and MKG lifts G
-* from EN2, so the SCM is driven along with H and X cannot rise above G.
-* Once H is up, MSD discharges S and the kick stops; running, S sits at VSS
-* and the start-up draws no current.
-*
-* EN low: VP to VDD, G and H to VSS; every output and branch is off, the
-* kick path is broken by MK2, and MKG's drain EN2 is at VSS.
-*
-* Ports: VDD VSS EN, IR IBC IBF1 IBF2 (drains of NMOS sinks).
-* Device sizes in um. Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* ==========================================================================
+* nbias.spice: resistorless nanoampere reference, self-cascode
+* ==========================================================================
+* X ~ UT ln 8 (PTAT); I ~ 2 n mu Cox (W/L)_M2 UT^2 f(8, Q), Q = 5: no VT.
+* Every matched NMOS is one unit, W=0.6 L=1 at 0.5 nA: the kit's corner
+* shift of VT depends on W, so unequal widths would move X at the corners.
+* Outputs (cascoded copies of M3):
+*   IR   24 units  12 nA
+*   IBC   8 units   4 nA
+*   IBF1  4 units   2 nA
+*   IBF2  4 units   2 nA
+* Sizes in um. Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 
 .subckt nbias VDD VSS EN IR IBC IBF1 IBF2
 

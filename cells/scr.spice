@@ -1,16 +1,11 @@
-* scr: switched-capacitor resistor, average current f * C_SC * V(IN) from IN.
-* Phase 1 (CK high, p1): C_SC shares charge with IN (C_IN- in cfc) and is
-* charged to V(IN); phase 2 (CK low, p2): C_SC is emptied to VSS.
-* Non-overlap: p1 = NOR(ckb, ckdb) rises ~4 gate delays after CK rises and
-* falls ~2 after CK falls; p2 = NOR(CK, ckd) falls 1 delay after CK rises and
-* rises ~3 after CK falls: a gap of >= 1 gate delay on each edge; CK arrives with ns edges (vco), so every gate switches fast.
-* Switches: NMOS W=0.42 L=0.15: R_on ~2 kohm at VGS 1.67 V, tau ~2.5 ns with
-* C_SC, settled (e^-20) in 50 ns, far below T/2 >= 6.7 us; off current ~1 pA
-* at ff 70 C against I_in >= 2 nA (< 0.03 %). Charge injection is the same
-* each period in both loops (same VREF, C_SC, switch, edges): it cancels in
-* f2/f1.
+* ==========================================================================
+* scr.spice: switched-capacitor resistor, f * C_SC * V(IN)
+* ==========================================================================
+* Switches NMOS W=0.42 L=0.15: R_on ~2 kohm at VGS 1.67 V, tau ~2.5 ns with
+* C_SC, settled (e^-20) in 50 ns against T/2 >= 6.7 us; off ~1 pA at ff
+* 70 C against I_in >= 2 nA (< 0.03 %).
 * C_SC = 1.25 pF: MIM 24.85 x 24.85 um (2 fF/um^2 on (w+0.15)(l+0.15)).
-* Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) (um).
+* Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (um).
 .subckt scr VDD VSS IN CK
 * clock inverters: ckb = /CK, ckdb = /(CK delayed) via ckd
 XIAP ckb CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,33 +1,16 @@
-* vco: current-controlled two-ramp relaxation oscillator.
-*
-* Two ramp nodes take turns under a NOR latch (QL, QLB). While QL is high,
-* A1 is discharged by its starver (gate VC, width ws) at I_s; A2 is held at
-* VDD and B2 at VSS. A regenerative detector watches A1: PMOS XP1 (gate A1)
-* against the holder XH1 (gate VC, fixed width) on node B1. When XP1's
-* current passes the holder's, A1 ~ VDD - VSG(I_h), B1 rises, XN1 (gate B1)
-* pulls A1 down and XP1 turns on harder: the pair fires in ns and B1 resets
-* the latch. Now A1 is held and A2 ramps, and so on. The idle ramp is held
-* for a whole half-period, so nothing depends on a pulse width.
-*   f_CK = f_QL = I_s / (2 C_A dV),  dV = VSG(I_h) ~ 0.6-0.8 V (not VDD)
+* ==========================================================================
+* vco.spice: current-controlled two-ramp relaxation oscillator
+* ==========================================================================
+* f_CK = I_s / (2 C_A dV),  dV = VSG(I_h) ~ 0.6-0.8 V
 * Every PMOS on A and B is long or hvt: at ff, 70 C a short pfet_01v8 of
-* 0.42 um leaks ~1.5 nA with VSG = 0, above both the holder (1.2 pA at
-* VC = 0.05 V) and the starver, and the ring ran at ~200 kHz whatever VC
-* was (doc/notes fll-vco-ff-floor).
-* CK's duty is set by the two ramps' match (50 % nominal); the switched
-* capacitor's charge per period depends on it through the ripple on IIN, so
-* the two halves carry equal devices. (A divide-by-two for an exact 50 %
-* duty was tried; its transmission-gate flip-flop raced on the clock skew
-* and stuck mid-rail.)
-* A slow edge drives one gate only: each ramp node drives its detector's
-* PMOS, which is starved by the holder. B creeps to ~0.25 V before the pair
-* regenerates; each B reaches the latch through a high-threshold inverter
-* (below), whose long NMOS passes ~pA during the creep. QL, QLB and CK have
-* ns edges (review R7).
-* Parameter ws: starver width, a whole number of 0.42 um fingers (the kit's
-* VT depends on the finger width): ring 1 1.68 (4), ring 2 6.3 (15, 3.75x).
-* EN low: VC cut from the starvers and holders (VCI to VSS), ramps at VDD, B
-* at VSS, QL low (CK low): no current.
-* Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) (um).
+* 0.42 um leaks ~1.5 nA at VSG = 0, above both the holder and the starver,
+* and the ring ran at ~200 kHz whatever VC was (doc/notes fll-vco-ff-floor).
+* A slow edge drives one gate only, starved or regenerative.
+* A divide-by-two for an exact 50 % duty raced on its clock skew and stuck
+* mid-rail; the duty rests on the two ramps' match (open item vco-duty).
+* Parameter ws: starver width in whole 0.42 um fingers (the kit's VT
+* depends on the finger width): ring 1 1.68 (4), ring 2 6.3 (15).
+* Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (um).
 .subckt vco VDD VSS VC EN CK ws=1.68
 .param nfs={ws/0.42}
 * enable inverter

@@ -1,1 +1,4 @@
+# ==========================================================================
+# __init__.py: measurement code and model of Celsius-Ladder
+# ==========================================================================
 """Celsius-Ladder measurement code and model (product code, with tests under tests/)."""

@@ -1,3 +1,6 @@
+# ==========================================================================
+# cal.py: two-point calibration and box-method temperature coefficient
+# ==========================================================================
 """Two-point calibration and box-method temperature coefficient.
 
 Calibration (specification, binding rows): the ratio r(T) = I2/I1 rises

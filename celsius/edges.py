@@ -1,3 +1,6 @@
+# ==========================================================================
+# edges.py: edges, periods and averages of sampled waveforms
+# ==========================================================================
 """Edges, periods and averages of sampled waveforms.
 
 A waveform is two equal-length sequences: strictly increasing time (s) and

@@ -1,3 +1,6 @@
+# ==========================================================================
+# fll.py: phase margin of the sampled frequency-locked loop
+# ==========================================================================
 """Phase margin of the sampled frequency-locked loop (cfc).
 
 Small-signal loop, broken at the famp input (v = V_IN- - VREF), at a lock point:

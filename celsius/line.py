@@ -1,3 +1,6 @@
+# ==========================================================================
+# line.py: line sensitivity of the calibrated temperature
+# ==========================================================================
 """Line sensitivity of the temperature reading, in C/V.
 
 The reading's ratio (f2/f1, or I2/I1) is taken at two supplies; the

@@ -1,3 +1,6 @@
+# ==========================================================================
+# loop.py: phase margin from an AC sweep of a loop gain
+# ==========================================================================
 """Phase margin from an AC sweep of a loop gain.
 
 L(f) is the return ratio of a negative-feedback loop (closed loop

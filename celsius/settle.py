@@ -1,3 +1,6 @@
+# ==========================================================================
+# settle.py: settling time of a start-up transient
+# ==========================================================================
 """Settling time of a start-up transient.
 
 A signal has settled at the first time t_s after which it stays inside its

@@ -144,8 +144,10 @@ and in the README's table of results, not here.
        stack and MB1 W=60 L=6 nf=6. Schematic, 30 seeds: sigma 0.141 mV
        (tt), 0.124 mV (ff_hot) at 0 C. Extracted cell, 30 seeds (development
        sign-off run of 0993bf7): 7.63-8.42 mV at tt and ff_hot, one tt seed
-       refused as not started; at ss_cold one seed reaches 10.29 mV at 70 C
-       and four are refused (pending vd1_mismatch). The servo sets each follower to
+       refused as not started; at ss_cold one seed reaches 10.29 mV at 0 C
+       and four are refused (pending vd1_mismatch). Seeds 8 and 18 sat in
+       a low-current state of nbias at every corner (doc/notes
+       nbias-mismatch-low-state). The servo sets each follower to
        39 pA at ss_cold and 2.2 nA at ff_hot, against the 1 nA the sizes
        assumed (doc/notes cgen-follower-current).
      - bench cgen_dc: rows vd1, vd1_mismatch, vd1_tc, cal_error.
@@ -154,7 +156,13 @@ and in the README's table of results, not here.
      - Some seeds printed VD1 near -0.28 V: a second DC solution.
      - It is nbias's zero-current state, which a start-up transient does not
        reach (doc/notes cgen-dc-false-state). Built: cgen_dc retakes such a
-       point from a start-up transient and refuses one still not started.
+       point from a start-up transient and refuses one still not started,
+       now also one with I1 below 1 nA: seeds 8 and 18 had passed with nbias
+       at ~1/20 of its current, a state that the bias detector cannot tell
+       from the working one; from a supply ramp seed 8 does not start at
+       all (doc/notes nbias-mismatch-low-state). Not mended: nbias's
+       start-up over mismatch (seven of 30 seeds); a larger PTAT ratio was
+       tried and broke the start-up without mismatch.
      - bench cgen_dc at every corner and seed.
    * - R19
      - serious
@@ -211,15 +219,21 @@ and in the README's table of results, not here.
      - Logic power comes from a Liberty reader and power formula of the
        project's own.
      - Not built: OpenSTA's report_power with the run's activity (open item
-       flow).
+       logic-power-sta). A trial with the toggle record as
+       set_power_activity gave 36.96-38.01 nW against the project's 35.19
+       nW at tt; per-net activity needs a VCD of the window.
      - bench convert: row power.
    * - R17
      - serious
      - The counters are ripple counters; without generated clocks the paths
        behind stage 0 are unconstrained.
-     - Not built: the logic's flow with generated clocks and a count of
-       unconstrained endpoints (open item flow).
-     - flow rows.
+     - Built: bench flow (the kit's stock OpenROAD flow, sky130hd), every
+       clock-gate output and ripple stage a generated clock; it prints 0
+       unconstrained endpoints, 0 route violations and positive setup and
+       hold slack at the slow and fast corners with a 5 % derate
+       (development run; Benches, section 10).
+     - bench flow: rows flow_route, flow_derate, flow_setup_slow,
+       flow_hold_slow, flow_setup_fast, flow_hold_fast.
    * - R18
      - serious
      - Development decks under benches/ carried paths of one machine and ran

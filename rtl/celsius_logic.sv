@@ -1,43 +1,7 @@
-// Celsius-Ladder conversion logic.
-//
-// Counts rising edges of ck2 over a gate of exactly N = 2^W periods of ck1,
-// so code = N * f2/f1 (+-1 count from the gate synchroniser). Three clock
-// domains: clk (the SoC clock, 32.768 kHz), ck1 (~20 kHz), ck2 (~75 kHz), all
-// asynchronous to each other.
-//
-//   clk  : lock delay after en; main group (state, start/en handling, flags,
-//          window setting, code register), clocked only on the edges where
-//          its next state differs from its state; status group
-//          (synchronisers from ck1 and ck2, stopped-clock time-out), clocked
-//          once every 8 clk periods while a conversion runs or drains.
-//   ck1  : request synchroniser; gate of N ck1 periods (ripple counter).
-//   ck2  : gate synchroniser; ripple counter of ck2 edges in the gate.
-//
-// Power: at 1.8 V a sky130_fd_sc_hd flop costs about 41 fJ of clock-pin
-// energy per period (Liberty), 3.1 nW at 75 kHz and 1.3 nW at 32.768 kHz; a
-// clock-gate latch about 27 fJ. So the free-running clocks see few pins: ck2
-// one synchroniser flop and a clock-gate latch, ck1 two synchroniser flops
-// and a latch, clk four clock-gate latches; both counters and the clk
-// prescaler are ripple counters (about two flops' worth of clock energy at
-// any width), and the status group works at clk/8.
-//
-// Handshake (four-phase, chained): clk raises req -> ck1 (r1_s) opens the
-// gate for N periods, then raises shut1 -> ck2 (g_s) follows the gate and
-// counts while it is high -> clk has seen g_s high, then sees shut1 high and
-// g_s low: the count is final -> clk latches it and drops req -> ck1 clears
-// shut1 and the ck2 counter -> a new request waits until clk sees shut1 and
-// g_s low.
-//
-// Reset: rst_n asserts asynchronously everywhere.
-//   clk: released through the two-flop synchroniser u_rc.
-//   ck1: the request synchroniser u_s_r1 takes rst_n directly (its D, req, is
-//        held low through and after reset, so no edge can upset its
-//        release); the rest of ck1 and the ck2 counter are cleared while r1_s
-//        is low, so they are released by r1_s rising on a ck1 edge, at which
-//        the ck1 gated clock is stopped (its enable needs r1_s) and the ck2
-//        counter clock is stopped (g_s low: the gate opens a period later).
-//   ck2: the gate synchroniser g_m/g_s takes rst_n directly: its D, gate1, is
-//        held low while r1_s is low, through and after reset.
+// =========================================================================
+// celsius_logic.sv: conversion logic, code = 2^W * f2/f1
+// =========================================================================
+// Clock domains clk, ck1, ck2: asynchronous to each other.
 
 // Time precision 10 ns: the logic has no delays, and in ngspice's d_cosim
 // the Icarus shim's tick is the global precision; a rejected SPICE step backs

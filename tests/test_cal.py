@@ -1,3 +1,6 @@
+# ==========================================================================
+# test_cal.py: tests of the calibration and TC measurement
+# ==========================================================================
 """Tests of celsius.cal: two-point calibration, box TC and the command."""
 
 import subprocess

@@ -1,3 +1,6 @@
+# ==========================================================================
+# test_edges.py: tests of edges, periods and averages
+# ==========================================================================
 """Tests of celsius.edges: rising edges, period, frequency and average."""
 
 import numpy as np

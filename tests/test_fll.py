@@ -1,3 +1,6 @@
+# ==========================================================================
+# test_fll.py: tests of the sampled-loop phase margin
+# ==========================================================================
 """Tests of celsius.fll: known answers, parsing, and inputs that must fail."""
 
 import math

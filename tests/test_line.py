@@ -1,3 +1,6 @@
+# ==========================================================================
+# test_line.py: tests of the line sensitivity measurement
+# ==========================================================================
 """Tests of celsius.line: line sensitivity in C/V."""
 
 import subprocess

@@ -1,3 +1,6 @@
+# ==========================================================================
+# test_logic_power.py: tests of the logic power estimate
+# ==========================================================================
 """Tests of celsius.logic_power on a hand-made Liberty, netlist and toggle
 record (tests/cases/logic_power_tiny.*), worked by hand, and on the kit's
 typical Liberty for one known table entry."""

@@ -1,3 +1,6 @@
+# ==========================================================================
+# test_loop.py: tests of the AC loop phase margin
+# ==========================================================================
 """Tests of celsius.loop: phase margin from an AC loop-gain sweep."""
 
 import subprocess

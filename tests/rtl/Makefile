@@ -1,8 +1,6 @@
-# Icarus benches of celsius_logic (iverilog -g2012). From the repository root:
-#   make -C tests/rtl          both benches; fails on any failed check
-#   make -C tests/rtl logic    self-checking bench: prints checks, failures
-#   make -C tests/rtl reset    reset test: prints x_outputs
-# A bench that does not build, crashes or prints no result fails.
+# ==========================================================================
+# Makefile: Icarus benches of the conversion logic
+# ==========================================================================
 ROOT  := ../..
 BUILD := $(ROOT)/build/rtl
 RTL   := $(ROOT)/rtl/celsius_logic.sv

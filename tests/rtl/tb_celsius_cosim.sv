@@ -1,11 +1,6 @@
-// Drives the d_cosim wrapper celsius_cosim as the logic demonstration deck
-// does (clk 32.768 kHz, ck1 20 kHz, ck2 75.3 kHz, en after reset, start
-// before the lock delay ends, win = 6, test high) for 7 ms, so that its two
-// toggle records are written; prints done, err and code at the end.
-//
-//   iverilog -g2012 -o build/tb_celsius_cosim.vvp rtl/celsius_logic.sv \
-//       rtl/celsius_cosim.sv tests/rtl/tb_celsius_cosim.sv
-//   vvp -n build/tb_celsius_cosim.vvp +toggles=FILE +window=FILE
+// =========================================================================
+// tb_celsius_cosim.sv: the d_cosim wrapper driven as in the convert deck
+// =========================================================================
 
 `timescale 1ns / 1ps
 

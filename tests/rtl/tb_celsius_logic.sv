@@ -1,12 +1,6 @@
-// Self-checking bench of celsius_logic against its reference model:
-//   code = N * f2/f1 within +-1 count, N = 2^W, W = win clamped to 6..11,
-// with START as a level, lock delay, aborts (en low, start falling, stopped
-// ck1 or ck2), saturation, test mode (a tester's count over 64 tclk1 periods
-// against the code) and clock gating outside the window.
-// Prints "checks = N", "failures = N" and a closing "N passed, N failed".
-//
-//   iverilog -g2012 -o build/tb_celsius_logic.vvp rtl/celsius_logic.sv \
-//       tests/rtl/tb_celsius_logic.sv && vvp -n build/tb_celsius_logic.vvp
+// =========================================================================
+// tb_celsius_logic.sv: self-checking bench of the conversion logic
+// =========================================================================
 
 `timescale 1ns / 1ps
 
@@ -15,6 +9,18 @@ module tb_celsius_logic;
   localparam int  LOCK = 66;
   localparam int  TMO  = 512;
   localparam real TCLK = 1.0e9 / 32768.0;          // ns
+
+  // Test-mode points: f = I / (C_SC VREF) from cgen's I1, I2 at tt (bench
+  // cgen_dc, extracted cgen, CI run of 627924a), as half periods in ps.
+  function automatic int tm_c(input int k);                 // C
+    return (k == 0) ? 0 : (k == 1) ? 27 : 70;
+  endfunction
+  function automatic longint tm_h1(input int k);            // 19.20, 20.77, 22.49 kHz
+    return (k == 0) ? 26_045_125 : (k == 1) ? 24_077_148 : 22_234_335;
+  endfunction
+  function automatic longint tm_h2(input int k);            // 64.26, 73.84, 87.36 kHz
+    return (k == 0) ? 7_780_908 : (k == 1) ? 6_771_039 : 5_723_395;
+  endfunction
 
   logic clk = 0, rst_n = 0, en = 0, start = 0, test = 0, ck1 = 0, ck2 = 0;
   logic [3:0]  win = 4'd6;
@@ -290,7 +296,7 @@ module tb_celsius_logic;
         n2 = n_tclk2 - n2;
       end
     join
-    check(n2 - code <= 1 && code - n2 <= 1,
+    check(n2 - int'(code) <= 1 && int'(code) - n2 <= 1,
           $sformatf("tester count %0d against code %0d within 1 LSB", n2, code));
     finish_start("test mode");
     n1 = n_tclk1; n2 = n_tclk2;
@@ -302,6 +308,30 @@ module tb_celsius_logic;
     cycles(20);
     check(n_tclk1 == n1 && n_tclk2 == n2 && tclk1 === 1'b0 && tclk2 === 1'b0,
           "tclk1/tclk2 low with test low");
+
+    // --- test mode at the model's frequencies, 0, 27 and 70 C, every window
+    for (int k = 0; k < 3; k++) begin
+      h1 = tm_h1(k); h2 = tm_h2(k);
+      test = 1;
+      cycles(2);
+      for (int w = 0; w < 16; w++) begin
+        fork
+          convert(w, $sformatf("test mode %0d C, win=%0d", tm_c(k), w));
+          begin
+            @(posedge tclk1);
+            n2 = n_tclk2;
+            repeat (1 << wclamp(w)) @(posedge tclk1);
+            n2 = n_tclk2 - n2;
+          end
+        join
+        check(n2 - int'(code) <= 1 && int'(code) - n2 <= 1,
+              $sformatf("test mode %0d C, win=%0d: tester count %0d against code %0d within 1 LSB",
+                        tm_c(k), w, n2, code));
+        finish_start($sformatf("test mode %0d C, win=%0d", tm_c(k), w));
+      end
+      test = 0;
+    end
+    h1 = 25_000_000; h2 = 6_640_106;
 
     // --- swapped clock speeds (f2 < f1) and unequal ratios both ways
     h1 = 6_640_106; h2 = 25_000_000;

@@ -1,10 +1,6 @@
-// Reset test of celsius_logic: with every input defined and all three clocks
-// running, no output bit may be unknown (X or Z) at any time after the first
-// reset release, through a conversion and a second reset in mid-window.
-// Prints "x_outputs = N" (output bits ever unknown) and a closing line.
-//
-//   iverilog -g2012 -o build/tb_celsius_reset.vvp rtl/celsius_logic.sv \
-//       tests/rtl/tb_celsius_reset.sv && vvp -n build/tb_celsius_reset.vvp
+// =========================================================================
+// tb_celsius_reset.sv: no unknown output after reset
+// =========================================================================
 
 `timescale 1ns / 1ps
 

@@ -6,7 +6,8 @@ two subthreshold currents: I1 through an NMOS held at a sub-thermal drain
 voltage of 8 mV (the foot of a 16-high stack whose top is regulated to VREF,
 so the regulator's offset reaches the sensing device divided by 16), and I2
 through an identical NMOS at the same gate drive above 3 UT. I2/I1 ~ UT/VD1 +
-0.5 rises linearly from about 3.5 to 4.2 over 0 to 70 C. Each current drives
+0.5 rises linearly with temperature: 3.35 to 3.88 over 0 to 70 C at tt on
+the extracted cgen (bench cgen_dc, CI run of 627924a). Each current drives
 a frequency-locked loop; the logic counts f2 over 2^W periods of f1, so the
 code is 2^W x I2/I1. Supply 1.62 to 1.98 V; VREF (128 mV) and the clock come
 from the SoC.
@@ -36,8 +37,10 @@ generator `cgen`, is drawn (`layout/cgen.tcl`, a Magic Tcl script; `make
 layout`) and passes DRC, LVS and capacitance extraction in its own sign-off
 (`signoff run signoff/cgen.toml`); every row on cgen simulates the extracted
 cell. The other blocks are simulated as schematics with junction areas and
-estimated wire loads. See "Results" for what is met and `signoff/pending`
-for every row, cell and fault that is not, each with its reason.
+estimated wire loads. The logic goes through the kit's stock OpenROAD flow
+(bench flow, `make flow`). See "Results" for what is met and
+`signoff/pending` for every row, cell and fault that is not, each with its
+reason.
 
 Every transient bench that runs the vco sets ngspice's `trtol=0.03`. With
 the default the solver placed the vco's fire anywhere inside a long step,
@@ -74,9 +77,12 @@ schematic" reads "met" here, with the netlist named in the last column.
 | Model against transistors on f2/f1 | -0.3 to 0.3 | | % | | not built | |
 | Resolution, 2^11 periods, model (stretch) | at most 100 | | mK | | not built | |
 | Error after calibration, model (stretch) | -1 to 1 | | C | | not built | |
-| Logic bench: failed checks / checks made | 0 / at least 100 | 0 / 350 | checks | | met | not used |
+| Logic bench: failed checks / checks made | 0 / at least 100 | 0 / 350 (CI run of 627924a; 0 / 686 in a development run with test mode at every window and at 0, 27 and 70 C) | checks | | met | not used |
 | Outputs unknown after reset | 0 | 0 | outputs | | met | not used |
-| Flow rows (route, derate, setup and hold slack) | | | | | not built | |
+| Route violations after the stock flow's router | 0 | 0 | violations | | met (development run, bench flow) | not used |
+| Derate in the flow's timing | at least 5 | 5 | % | | met (development run) | not used |
+| Setup / hold slack, slow Liberty (ss, -40 C, 1.60 V) | at least 0 | 996.41 / 0.597 | ns | | met (development run) | not used |
+| Setup / hold slack, fast Liberty (ff, -40 C, 1.95 V) | at least 0 | 998.68 / 0.186 | ns | | met (development run) | not used |
 
 The conversion at ss_cold (bench convert, extracted cgen) ran to DONE: code
 117 against 64 x I2/I1 = 130.1, f1 30.9 kHz and f2 59.0 kHz with I1 still
@@ -129,7 +135,7 @@ ngspice run is single-threaded), cgen extracted.
 | cgen_loop | under 0.2 min | under 0.2 min | under 0.2 min |
 | startup | ~10 min | ~7 min | ~14 min |
 | fll_loop (schematics only) | ~5 min | ~6 min | ~6 min |
-| convert (CI run of 627924a, 120-minute backstop) | 76.5 min | 56.4 min (DONE at ~4.1 ms) | 91.1 min |
+| convert (CI run of 627924a, 120-minute backstop) | 76.5 min (13.7 a simulated ms) | 56.4 min (12.2 a simulated ms; DONE at 4.61 ms) | 91.1 min (17.1 a simulated ms) |
 | line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | ~43 min wall | | |
 | logic, reset (no corner) | 0.1 min | | |
 
@@ -146,6 +152,12 @@ hour.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, its figures from the CI run of
+  627924a; its plots (`doc/img/`) made by `make datasheet` (doc/plots.py)
+  from that run (its ff_hot conversion record was lost afterwards, so that
+  run no longer makes the lock plot).
+- `doc/circuits.rst`: how each block works.
+- `doc/benches.rst`: what each bench simulates and how it takes its figures.
 - `doc/design_review.rst`: the design review of the plan, each failing case
   with its fix and the bench and row that cover it.
 - `doc/notes/`: each design failure met, with its cause and fix.
@@ -153,6 +165,8 @@ hour.
 
 Outside CI: `make layout` (the drawn cgen to build/layout, with
 `make layout-png` for its picture), `make signoff-cgen` (its own sign-off),
-`make loops` (both loops' spread at tt), `make duty` (both rings' duty over
+`make flow` (the logic's flow alone, into build/flow), `make datasheet`
+(the datasheet's plots from a sign-off run: `RUN=` its folder, `RUN_NAME=`
+its name), `make loops` (both loops' spread at tt), `make duty` (both rings' duty over
 30 mismatch seeds) and `make crossings` (each block's shortest bench at the
 crossings of the ranges), all on `benches/extra.toml` or `signoff/cgen.toml`.
