@@ -151,3 +151,32 @@ OpenSTA are commented in the SDC: the clock-gate latches' D to Q arc is cut
 (with no time borrowing, so nothing passes through it), and each ripple
 stage after the first is put on the first stage's waveform, because OpenSTA
 keeps times in single precision and the chain's late edges lost ~8 ns.
+
+11. model: the error and noise model against the transistor core
+----------------------------------------------------------------
+
+``benches/model.sh`` runs four decks at the corner and then celsius.model:
+
+- ``model_cgen.sp``: nbias and cgen with I1OUT and I2OUT held at VREF; a DC
+  sweep from 70 C to 0 C in 10 C steps writes VD1, VG (MB1's gate, its
+  VDS), VR (the foot's gate), n and both pin currents, and refuses a point
+  that the bias detector or the stack calls not started; at the corner's
+  temperature a transient with the loops' sawtooth on the pins (from
+  sources: a block bench) gives the sawtooth term, which the model prints
+  and does not apply; ``.noise`` gives the spectra of I1, I2 and I2/I1.
+- ``model_famp.sp``: famp as in cfc with its output held at each ring's
+  lock VC; its DC transfer, gm, output conductance and output current
+  noise.
+- ``model_vco.sp``: each ring alone at its test VC and 20 mV above, CK
+  loaded as in cfc: duty, frequency and the starver's slope.
+- ``model_core.sp``: nbias, cgen and both loops on transistors, started at
+  lock (V_IN- at VREF and each VC at the model's lock point, each ring near
+  the end of its first ramp) rather than from the supply ramp, so that it
+  fits 15 CPU minutes; start-up and lock are judged by the startup and
+  convert benches. Its f2/f1 over the last window is the comparison.
+
+celsius.model then prints f2f1_error_pct (model against the core),
+resolution_mk (an estimate from ``.noise``, window of 2^11 periods of f1)
+and error_c (the worst error over 0 to 70 C after calibration at 10 and
+60 C). It refuses a figure when the core's f2/f1 still moves by more than
+0.1 % between the halves of its window.

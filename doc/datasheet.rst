@@ -375,9 +375,13 @@ to I1 still settling during the conversion (see the open items list).
 ~~~~~~~~~~~~~~~~~~~
 
 The error and noise model, the logic's bench and reset test, and the
-logic's OpenROAD flow carry the remaining rows. The model and the flow are
-not built, and their rows stand in the open items list. The two model rows
-marked stretch gate nothing.
+logic's OpenROAD flow carry the remaining rows. The flow was built after
+the named run: its figures below come from a development run of bench flow
+(routed netlist, extracted parasitics, the kit's slow and fast Liberty at
+-40 C), and the model's from development runs of bench model (cgen
+extracted; the transistor core started at lock). The logic bench has since grown test-mode checks at every window
+setting and at cgen's frequencies of 0, 27 and 70 C: 686 checks, 0 failed
+(development run). The two model rows marked stretch gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -392,26 +396,26 @@ marked stretch gate nothing.
      - Status
    * - Model against transistors on f2/f1
      - -0.3 to 0.3
-     - none
+     - -0.386 at ss_cold (tt -0.351; ff_hot refused, the core not steady)
      - per cent
      -
      - model
-     - not built
+     - not met (development run)
    * - RMS resolution, window of 2^11 periods of f1, noise from .noise
        (stretch)
      - at most 100
-     - none
+     - 177.2 at tt (ss_cold 163.8), an estimate from .noise
      - mK
      -
      - model
-     - not built
+     - not met (development run)
    * - Error over 0 to 70 C after calibration at 10 and 60 C (stretch)
      - -1 to 1
-     - none
+     - -0.599 at ss_cold (tt -0.127)
      - C
      -
      - model
-     - not built
+     - met (development run)
    * - Failed checks of the self-checking logic bench
      - at most 0
      - 0
@@ -435,46 +439,46 @@ marked stretch gate nothing.
      - met
    * - Violations left by the flow's detailed router
      - at most 0
-     - none
+     - 0
      - violations
      -
      - flow
-     - not built
+     - met (development run)
    * - On-chip variation derate used in the flow's timing
      - at least 5
-     - none
+     - 5
      - per cent
      -
      - flow
-     - not built
+     - met (development run)
    * - Setup slack, slow corner
      - at least 0
-     - none
+     - 996.4124
      - ns
      -
      - flow
-     - not built
+     - met (development run)
    * - Hold slack, slow corner
      - at least 0
-     - none
+     - 0.5966
      - ns
      -
      - flow
-     - not built
+     - met (development run)
    * - Setup slack, fast corner
      - at least 0
-     - none
+     - 998.6846
      - ns
      -
      - flow
-     - not built
+     - met (development run)
    * - Hold slack, fast corner
      - at least 0
-     - none
+     - 0.1855
      - ns
      -
      - flow
-     - not built
+     - met (development run)
 
 5.4 Further figures of the run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -526,7 +530,11 @@ exceed 2 C of error after calibration (ss_cold seed 8 -5.0574, ff_hot seed 8
 -3.35653, ss_cold seed 18 -3.19286), and 17 of the 85 exceed 150 ppm/C of
 VD1 temperature coefficient (largest ss_cold seed 8, 3410.24). Seed 8 at
 ss_cold carried an I1 of 0.16 to 0.41 nA, against 3.24 to 3.75 nA at the
-corner itself, and the bench did not refuse it. The open items list also
+corner itself, and the bench did not refuse it. Seeds 8 and 18 held nbias
+in a low-current state at every corner; from a supply ramp seed 8 does not
+start at all. Since this run the DC bench refuses a point with I1 below
+1 nA (development runs), and nbias's start-up over mismatch is an open
+item. The open items list also
 holds faults that no row of this run shows, among them the oscillators'
 duty over mismatch, which moves f2/f1.
 
@@ -624,7 +632,9 @@ corners, 3.25 to 3.94.
      - about 6660 to 8090
 
 The count has no noise in simulation, so the table gives quantisation
-alone. The model that estimates noise is not built.
+alone. The model's estimate from .noise of the rms resolution with a window
+of 2^11 periods is 177 mK at tt (development run, section 5.3), mostly the
+1/f noise of cgen and of the loops' amplifiers.
 
 
 7 Test mode and calibration
@@ -670,8 +680,7 @@ VREF
     the loops' reference level. A drift of VREF with temperature moves VD1
     in proportion, and its curvature is not removed by the two-point
     calibration. The run drove VREF from an ideal 128 mV source through
-    10 kohm, with 1 pF at the pin. An on-chip nanowatt reference would
-    follow in a later release.
+    10 kohm, with 1 pF at the pin.
 
 CLK
     32.768 kHz from the SoC. It must run whenever EN is high, because it
@@ -680,7 +689,8 @@ CLK
 EN
     High powers the analog core. Low powers it down, holds each loop's
     oscillator control at its preset and its input at VREF, and holds the
-    stack at VSS. The lock delay counts from EN rising.
+    top of the current generator's stack at VREF with every stack gate at
+    VDD. The lock delay counts from EN rising.
 
 Power-up
     Assert RST_N while VDD ramps and release it once CLK runs, as the
@@ -694,8 +704,12 @@ Outputs
     DONE is high.
 
 Logic
-    The logic is delivered as synthesisable RTL. Its OpenROAD flow is not
-    built, so no routed netlist or timing figure exists yet.
+    The logic is delivered as synthesisable RTL. The kit's stock OpenROAD
+    flow (sky130hd) routes it with no violation and no unconstrained
+    endpoint; with a 5 % derate its worst hold slack is 0.597 ns at the
+    slow Liberty corner (ss, -40 C, 1.60 V) and 0.186 ns at the fast one
+    (ff, -40 C, 1.95 V), and its setup slack is above 996 ns at both
+    (bench flow, development run after the named run).
 
 
 9 Plots

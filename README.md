@@ -38,7 +38,9 @@ layout`) and passes DRC, LVS and capacitance extraction in its own sign-off
 (`signoff run signoff/cgen.toml`); every row on cgen simulates the extracted
 cell. The other blocks are simulated as schematics with junction areas and
 estimated wire loads. The logic goes through the kit's stock OpenROAD flow
-(bench flow, `make flow`). See "Results" for what is met and
+(bench flow, `make flow`). The error and noise model (`celsius/model.py`,
+bench model) takes its terms from block simulations at each corner and is
+compared with the transistor core started at lock. See "Results" for what is met and
 `signoff/pending` for every row, cell and fault that is not, each with its
 reason.
 
@@ -74,9 +76,9 @@ schematic" reads "met" here, with the netlist named in the last column.
 | Power, tt | at most 350 | 277.93 (242.75 transistors + 35.19 logic) | nW | tt | met (CI run of 627924a) | extracted |
 | Line sensitivity, tt | at most 2 | refused: loops not settled by 4.05 ms | C/V | tt | missed | extracted |
 | Phase margin of each FLL (block figures) | at least 45 | 54.74 | deg | ss_cold | met | not used |
-| Model against transistors on f2/f1 | -0.3 to 0.3 | | % | | not built | |
-| Resolution, 2^11 periods, model (stretch) | at most 100 | | mK | | not built | |
-| Error after calibration, model (stretch) | -1 to 1 | | C | | not built | |
+| Model against transistors on f2/f1 | -0.3 to 0.3 | -0.386 (tt -0.351; ff_hot refused: core not steady) | % | ss_cold | missed (development runs, bench model) | extracted |
+| Resolution, 2^11 periods, model (stretch) | at most 100 | 177.2 (ss_cold 163.8; estimate from .noise) | mK | tt | missed (development runs) | extracted |
+| Error after calibration, model (stretch) | -1 to 1 | -0.599 (tt -0.127) | C | ss_cold | met at tt and ss_cold (development runs) | extracted |
 | Logic bench: failed checks / checks made | 0 / at least 100 | 0 / 350 (CI run of 627924a; 0 / 686 in a development run with test mode at every window and at 0, 27 and 70 C) | checks | | met | not used |
 | Outputs unknown after reset | 0 | 0 | outputs | | met | not used |
 | Route violations after the stock flow's router | 0 | 0 | violations | | met (development run, bench flow) | not used |
