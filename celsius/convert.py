@@ -1,3 +1,6 @@
+# ==========================================================================
+# convert.py: figures of one whole conversion
+# ==========================================================================
 """Figures of one whole conversion (bench convert).
 
 From the transient record of the convert deck:

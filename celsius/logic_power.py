@@ -1,3 +1,6 @@
+# ==========================================================================
+# logic_power.py: the logic's power from its toggles and the kit's Liberty
+# ==========================================================================
 """Power of the conversion logic from its toggles and the kit's Liberty.
 
 The logic runs as RTL inside the transistor run (d_cosim), so its power is

@@ -67,6 +67,14 @@ outputs), tester_diff and power_nw, and as information f1_hz, f2_hz, i2_i1
 and the transistor and logic parts of the power. It needs
 ``build/celsius_cosim.vvp`` (make cosim).
 
+The d_cosim wrapper writes two toggle records for the logic's power: the
+rising and falling edges of every net that clocks a flop or latch, and the
+total of flop and latch output toggles, over the whole run
+(``logic_toggles.txt``) and over the first conversion, from BUSY's first
+rise to DONE (``logic_toggles_window.txt``, the interval over which the
+supply current is averaged). celsius.logic_power turns the window's record
+into power with the kit's typical Liberty.
+
 5. fll_loop: phase margin of each frequency-locked loop
 -------------------------------------------------------
 

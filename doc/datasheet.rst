@@ -533,8 +533,9 @@ ss_cold carried an I1 of 0.16 to 0.41 nA, against 3.24 to 3.75 nA at the
 corner itself, and the bench did not refuse it. Seeds 8 and 18 held nbias
 in a low-current state at every corner; from a supply ramp seed 8 does not
 start at all. Since this run the DC bench refuses a point with I1 below
-1 nA (development runs), and nbias's start-up over mismatch is an open
-item. The open items list also
+1 nA: in the CI run of 618a99c 11 of the 90 runs were refused as not
+started and the other 79 gave VD1 within 7.628 to 8.373 mV. nbias's
+start-up over mismatch is an open item. The open items list also
 holds faults that no row of this run shows, among them the oscillators'
 duty over mismatch, which moves f2/f1.
 

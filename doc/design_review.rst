@@ -145,9 +145,11 @@ and in the README's table of results, not here.
        (tt), 0.124 mV (ff_hot) at 0 C. Extracted cell, 30 seeds (development
        sign-off run of 0993bf7): 7.63-8.42 mV at tt and ff_hot, one tt seed
        refused as not started; at ss_cold one seed reaches 10.29 mV at 0 C
-       and four are refused (pending vd1_mismatch). Seeds 8 and 18 sat in
-       a low-current state of nbias at every corner (doc/notes
-       nbias-mismatch-low-state). The servo sets each follower to
+       and four are refused. Seeds 8 and 18 sat in a low-current state of
+       nbias at every corner (doc/notes nbias-mismatch-low-state); with
+       the bench refusing that state, the CI run of 618a99c refuses 11 of
+       90 runs and gives 7.628-8.373 mV over the other 79 (pending
+       vd1_mismatch). The servo sets each follower to
        39 pA at ss_cold and 2.2 nA at ff_hot, against the 1 nA the sizes
        assumed (doc/notes cgen-follower-current).
      - bench cgen_dc: rows vd1, vd1_mismatch, vd1_tc, cal_error.
@@ -263,4 +265,8 @@ and in the README's table of results, not here.
        cgen a conversion took 57.7 CPU minutes at ss_cold and over 57 at tt
        and ff_hot (development sign-off run of 0993bf7; open item ci-time).
        The bench's 120-minute time-out is a backstop, not this budget.
+       Solver trials (bypass, chgtol, maxord, trapezoidal, the body
+       resistance, node capacitance) gave no usable cut: ~450 time points
+       fall at each CK edge under trtol 0.03 (doc/notes
+       convert-cpu-trials).
      - README's CPU table from the CI run.

@@ -1,32 +1,12 @@
-// d_cosim wrapper of celsius_logic for ngspice/XSPICE with Icarus (ivlng).
-// Simulation only: the logic itself is rtl/celsius_logic.sv.
-//
-// Build, from the repository root (file names stay lower case: ngspice
-// lower-cases the sim_args path):
-//   mkdir -p build && iverilog -g2012 -s celsius_cosim \
-//       -o build/celsius_cosim.vvp rtl/celsius_logic.sv rtl/celsius_cosim.sv
-// Use in a deck:
-//   .model celsius_dig d_cosim simulation="ivlng" sim_args=["$ROOT/build/celsius_cosim.vvp"]
-//   acos [clk rst_n en start win3 win2 win1 win0 test ck1 ck2]
-//   +    [code15 .. code0 done err busy tclk1 tclk2] celsius_dig
-//
-// One input and one output vector (d_cosim maps the first element of an
-// XSPICE port list to the most significant bit):
+// =========================================================================
+// celsius_cosim.sv: the logic in ngspice's d_cosim (Icarus)
+// =========================================================================
+// File names stay lower case: ngspice lower-cases the sim_args path.
+// d_cosim maps the first element of an XSPICE port list to the MSB:
 //   din  = {clk, rst_n, en, start, win[3:0], test, ck1, ck2}        11 bits
 //   dout = {code[15:0], done, err, busy, tclk1, tclk2}              21 bits
-//
-// Toggle records for the logic power estimate, each the rising and falling
-// edges of every net that clocks a flop or latch of the logic, the total of
-// flop and latch output toggles, and the time they were counted over:
-//   logic_toggles.txt         the whole run: rewritten in place at every clk
-//                             rising edge (d_cosim ends the Verilog run
-//                             without executing final blocks)
-//   logic_toggles_window.txt  the first conversion, from the first rise of
-//                             busy to the first rise of done after it (the
-//                             interval over which the convert bench averages
-//                             the supply current); written once, at done
-// both in the run folder (+toggles=FILE and +window=FILE change the names).
-
+// d_cosim ends the Verilog run without its final blocks: the whole-run
+// toggle record is rewritten at every clk rising edge.
 // The same coarse precision as the logic (see there): it is the global
 // precision, and so the Icarus shim's tick, of the co-simulated design.
 `timescale 10ns / 10ns

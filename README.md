@@ -52,55 +52,53 @@ eight times the CPU time per simulated millisecond of the analog core.
 
 ## Results
 
-The figures below are from one development sign-off run (`signoff run
-signoff/celsius.toml` on a clean work tree of commit 0993bf7, 8 cores).
-cgen is the extracted cell (Magic, capacitance only) in every row on it;
-nbias, famp, scr, vco and the logic's clock-pin cells are schematics. The
-table follows signoff's own `spec/table.md` of that run; its "met on the
-schematic" reads "met" here, with the netlist named in the last column.
-"Worst" is the worst value over the corners (tt: 1.8 V, 27 C; ss_cold: ss,
-1.62 V, 0 C, high R and C; ff_hot: ff, 1.98 V, 70 C, low R and C).
+The figures below are from the CI run of 618a99c (`.ci/run` on a clean
+clone, 8 cores, SIGNOFF OPEN) unless a row says otherwise. cgen is the
+extracted cell (Magic, capacitance only) in every row on it; nbias, famp,
+scr, vco and the logic's clock-pin cells are schematics. The table follows
+signoff's own `spec/table.md` of that run; its "met on the schematic" reads
+"met" here, with the netlist named in the last column. "Worst" is the worst
+value over the corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, 0 C, high R
+and C; ff_hot: ff, 1.98 V, 70 C, low R and C).
 
 | Row | Limit | Worst | Unit | Where | Status | cgen |
 |---|---|---|---|---|---|---|
 | VD1 at the corner | 7 to 9 | 7.9188 (7.9188 to 8.0342) | mV | ff_hot | met | extracted |
-| VD1 over 30 mismatch seeds, every corner | 7 to 9 | 10.285 at ss_cold seed 8; 5 seeds refused | mV | ss_cold | missed | extracted |
+| VD1 over 30 mismatch seeds, every corner | 7 to 9 | no figure: 11 of 90 runs refused as not started (seeds 8 and 18 at every corner, ss_cold 3, 9, 15, 21, tt 25); the other 79 within 7.628 to 8.373 | mV | | missed | extracted |
 | TC of VD1, 0 to 70 C | at most 150 | 140.51 | ppm/C | ss_cold | met | extracted |
 | I2/I1 error after a line through 10 and 60 C | -2 to 2 | -0.587 | C | ss_cold | met | extracted |
 | Phase margin of cgen's loops (regulation, servo) | at least 45 | 64.99 | deg | tt | met | extracted |
 | Start-up from the supply ramp and from EN | at most 1 | not settled by 2.1 ms | ms | tt, ss_cold | missed (1.97 at ff_hot) | extracted |
 | Lock of both loops after EN | at most 2 | loop 1 not locked | ms | ss_cold | missed | extracted |
-| Code against 64 x I2/I1, tt | -2 to 2 | +0.501 (code 223 against 222.50) | counts | tt | met (CI run of 627924a) | extracted |
+| Code against 64 x I2/I1, tt | -2 to 2 | +0.501 (code 223 against 222.50) | counts | tt | met | extracted |
 | Code against 64 x I2/I1, every corner | -2 to 2 | -13.1 | counts | ss_cold | missed | extracted |
 | Tester's count against the code | -1 to 1 | -3 | LSB | ss_cold | missed | extracted |
-| Power, tt | at most 350 | 277.93 (242.75 transistors + 35.19 logic) | nW | tt | met (CI run of 627924a) | extracted |
+| Power, tt | at most 350 | 277.93 (242.75 transistors + 35.19 logic) | nW | tt | met | extracted |
 | Line sensitivity, tt | at most 2 | refused: loops not settled by 4.05 ms | C/V | tt | missed | extracted |
 | Phase margin of each FLL (block figures) | at least 45 | 54.74 | deg | ss_cold | met | not used |
-| Model against transistors on f2/f1 | -0.3 to 0.3 | -0.386 (tt -0.351; ff_hot refused: core not steady) | % | ss_cold | missed (development runs, bench model) | extracted |
-| Resolution, 2^11 periods, model (stretch) | at most 100 | 177.2 (ss_cold 163.8; estimate from .noise) | mK | tt | missed (development runs) | extracted |
-| Error after calibration, model (stretch) | -1 to 1 | -0.599 (tt -0.127) | C | ss_cold | met at tt and ss_cold (development runs) | extracted |
-| Logic bench: failed checks / checks made | 0 / at least 100 | 0 / 350 (CI run of 627924a; 0 / 686 in a development run with test mode at every window and at 0, 27 and 70 C) | checks | | met | not used |
+| Model against transistors on f2/f1 | -0.3 to 0.3 | -0.386 (tt -0.351; ff_hot refused: the core's f2/f1 moved 0.138 % across its window) | % | ss_cold | missed | extracted |
+| Resolution, 2^11 periods, model (stretch) | at most 100 | 177.2 (ss_cold 163.8; an estimate from .noise) | mK | tt | missed | extracted |
+| Error after calibration, model (stretch) | -1 to 1 | -0.599 (tt -0.127) | C | ss_cold | met at tt and ss_cold (ff_hot refused) | extracted |
+| Logic bench: failed checks / checks made | 0 / at least 100 | 0 / 686 | checks | | met | not used |
 | Outputs unknown after reset | 0 | 0 | outputs | | met | not used |
-| Route violations after the stock flow's router | 0 | 0 | violations | | met (development run, bench flow) | not used |
-| Derate in the flow's timing | at least 5 | 5 | % | | met (development run) | not used |
-| Setup / hold slack, slow Liberty (ss, -40 C, 1.60 V) | at least 0 | 996.41 / 0.597 | ns | | met (development run) | not used |
-| Setup / hold slack, fast Liberty (ff, -40 C, 1.95 V) | at least 0 | 998.68 / 0.186 | ns | | met (development run) | not used |
+| Route violations after the stock flow's router | 0 | 0 | violations | | met | not used |
+| Derate in the flow's timing | at least 5 | 5 | % | | met | not used |
+| Setup / hold slack, slow Liberty (ss, -40 C, 1.60 V) | at least 0 | 996.41 / 0.5966 | ns | | met | not used |
+| Setup / hold slack, fast Liberty (ff, -40 C, 1.95 V) | at least 0 | 998.68 / 0.1855 | ns | | met | not used |
 
-The conversion at ss_cold (bench convert, extracted cgen) ran to DONE: code
-117 against 64 x I2/I1 = 130.1, f1 30.9 kHz and f2 59.0 kHz with I1 still
-falling towards its settled value, loop 2 locked at 1.79 ms, power 200.3
-nW (167.7 transistors + 32.6 logic). At tt and ff_hot the run passed the
-60-minute backstop it then had (now 120: see "CPU time"). With that
-backstop, the CI run of 627924a converted at tt in 76.5 CPU minutes: code
-223 against 222.50 (+0.50 counts), tester's count -1, f1 21.39 kHz and f2
-74.37 kHz, loop 2 locked at 1.17 ms while loop 1 never stayed within 0.1 %
-over 16 periods, power 277.9 nW. The start-up of
-the drawn cell is the open problem behind lock, code, tester_count and
-line: the servo runs each lvt follower at 39 pA at ss_cold and 2.2 nA at
-ff_hot, and the gates' nodes settle in ~1 ms at ss_cold
-(doc/notes/cgen-follower-current.md). The schematic cgen before it had
-converted at tt with code error -0.09 counts, lock 1.215 ms and 287.1 nW
-(CI run of f182f90).
+The conversion at ss_cold ran to DONE: code 117 against 64 x I2/I1 =
+130.1, f1 30.9 kHz and f2 59.0 kHz with I1 still falling towards its
+settled value, loop 2 locked at 1.79 ms, power 200.3 nW. At tt: code 223
+against 222.50 (+0.50 counts), tester's count -1, f1 21.39 kHz and f2 74.37
+kHz, loop 2 locked at 1.17 ms while loop 1 never stayed within 0.1 % over 16
+periods, power 277.9 nW. At ff_hot: code error +0.17 counts, the tester's
+count equal to the code, loop 2 locked at 0.87 ms, 1075 nW (not a row:
+power is judged at tt). The conversions gave the same figures as in the CI
+run of 627924a. The start-up of the drawn cell is the open problem behind
+lock, code, tester_count and line: the servo runs each lvt follower at 39 pA
+at ss_cold and 2.2 nA at ff_hot, and the gates' nodes settle in ~1 ms at
+ss_cold (doc/notes/cgen-follower-current.md). The refused mismatch seeds
+are start-up failures of nbias (doc/notes/nbias-mismatch-low-state.md).
 
 Both rings' duty over 30 mismatch seeds at tt (`make duty`, schematic vco,
 development run): sigma 0.98 % (ring 1) and 0.49 % (ring 2), moving f2/f1 by
@@ -127,29 +125,29 @@ takes from the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys,
 
 ## CPU time of the benches
 
-Wall time of each run in the development sign-off run of 0993bf7 on 8
-cores, with up to eight runs at once (about the CPU time of the run: each
-ngspice run is single-threaded), cgen extracted.
+Wall time of each run in the CI run of 618a99c on 8 cores, with up to nine
+runs at once (each ngspice run is single-threaded; from the run folders'
+file times, to the minute), cgen extracted. The convert runs' CPU time is
+ngspice's own transient time.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cgen_dc (one run; 30 mismatch samples at each corner, about as long each) | 0.1-0.5 min | 0.1-0.5 min | 0.1-0.5 min |
-| cgen_loop | under 0.2 min | under 0.2 min | under 0.2 min |
-| startup | ~10 min | ~7 min | ~14 min |
-| fll_loop (schematics only) | ~5 min | ~6 min | ~6 min |
-| convert (CI run of 627924a, 120-minute backstop) | 76.5 min (13.7 a simulated ms) | 56.4 min (12.2 a simulated ms; DONE at 4.61 ms) | 91.1 min (17.1 a simulated ms) |
-| line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | ~43 min wall | | |
-| logic, reset (no corner) | 0.1 min | | |
+| cgen_dc (one run; 30 mismatch samples at each corner, about as long each) | under 1 min | under 1 min | under 1 min |
+| cgen_loop | under 1 min | under 1 min | under 1 min |
+| startup | ~7 min | ~3 min | ~15 min |
+| fll_loop (schematics only) | ~4 min | ~3 min | ~1 min |
+| model (blocks and the core at lock) | ~16 min | ~13 min | ~15 min |
+| convert | 74.9 CPU min (13.4 a simulated ms) | 54.3 CPU min (11.8 a simulated ms; DONE at 4.61 ms) | 89.2 CPU min (16.7 a simulated ms) |
+| line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | ~44 min wall | | |
+| flow (no corner) | ~2 min | | |
+| logic, reset (no corner) | under 1 min | | |
 
-That run took 64 minutes in all, the conversions stopping at the 60-minute
-backstop they then had; the CI run of 627924a (`.ci/run` on a clean clone,
-8 cores, the backstop at 120) took 96.5 minutes, the ff_hot conversion
-setting its length. At ff_hot it gave code error +0.17 counts, the tester's
-count equal to the code, and 1075 nW (not a row: power is judged at tt). The
-convert bench's time-out is now 120 minutes, a backstop against a hung run
-rather than a budget: a run that stops there gives no figure at all. CI
-aims at 30 minutes (45 at most): the whole-circuit runs' cost is the open
-item `ci-time` in `signoff/pending`. `make convert` alone takes about an
+`.ci/run` took 103.5 minutes (489 CPU minutes), the ff_hot conversion
+setting its length. The convert bench's time-out of 120 minutes is a
+backstop against a hung run rather than a budget: a run that stops there
+gives no figure at all. CI aims at 30 minutes (45 at most): the
+whole-circuit runs' cost is the open item `ci-time` in `signoff/pending`
+(doc/notes/convert-cpu-trials.md). `make convert` alone takes about an
 hour.
 
 ## Documents
