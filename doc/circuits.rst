@@ -3,7 +3,10 @@ Circuit description
 
 How each block of the analog core works. The sizes and the reason for each
 sit beside the devices in ``cells/``; the faults met while designing them are
-in ``doc/notes/``, and the review items in the design review.
+in ``doc/notes/``, and the review items in the design review. The values
+quoted here are design values from development runs of each block on its
+schematic (the reasons beside the devices); the signed-off figures, each
+with its run, are in the datasheet and the README.
 
 1. Analog core
 --------------

@@ -203,15 +203,20 @@ def plot_ratio(corners, kinds, name, path):
     save(fig, path)
 
 
+def plot_seeded(ax, corners, seeds, value):
+    """Each corner's mismatch seeds thin, the corner itself bold."""
+    for corner in CORNERS:
+        for table in seeds[corner]:
+            ax.plot(table["temp_c"], value(table), color=COLOURS[corner], linewidth=0.5, alpha=0.35)
+        table = corners[corner]
+        ax.plot(table["temp_c"], value(table), "o-", markersize=3, linewidth=1.8,
+                color=COLOURS[corner], label=f"{corner} ({len(seeds[corner])} seeds, thin)")
+
+
 def plot_cal_error(corners, seeds, refused, kinds, name, path):
     fig, ax = figure("I2/I1 error after a line through 10 and 60 C", name,
                      netlist_text(kinds, ["cgen", "nbias"]))
-    for corner in CORNERS:
-        for table in seeds[corner]:
-            ax.plot(table["temp_c"], calibrated_error(table), color=COLOURS[corner], linewidth=0.5, alpha=0.35)
-        table = corners[corner]
-        ax.plot(table["temp_c"], calibrated_error(table), "o-", markersize=3, linewidth=1.8,
-                color=COLOURS[corner], label=f"{corner} ({len(seeds[corner])} seeds, thin)")
+    plot_seeded(ax, corners, seeds, calibrated_error)
     limit_lines(ax, -2.0, 2.0)
     ax.set_xlabel("temperature (C)", fontsize=8)
     ax.set_ylabel("error (C)", fontsize=8)
@@ -223,12 +228,7 @@ def plot_cal_error(corners, seeds, refused, kinds, name, path):
 def plot_vd1(corners, seeds, refused, kinds, name, path):
     fig, ax = figure("Sensing drain voltage VD1 against temperature", name,
                      netlist_text(kinds, ["cgen", "nbias"]))
-    for corner in CORNERS:
-        for table in seeds[corner]:
-            ax.plot(table["temp_c"], table["vd1_mv"], color=COLOURS[corner], linewidth=0.5, alpha=0.35)
-        table = corners[corner]
-        ax.plot(table["temp_c"], table["vd1_mv"], "o-", markersize=3, linewidth=1.8, color=COLOURS[corner],
-                label=f"{corner} ({len(seeds[corner])} seeds, thin)")
+    plot_seeded(ax, corners, seeds, lambda table: table["vd1_mv"])
     limit_lines(ax, 7.0, 9.0)
     ax.set_ylim(6.0, max(10.0, ax.get_ylim()[1]))
     ax.set_xlabel("temperature (C)", fontsize=8)
