@@ -36,7 +36,7 @@ regulated node to its reference, L = H / (1 - H):
 - follower-bias servo (servo OTA, PB, replica follower): AC current into G1,
   H = v(VR) / v(G1).
 
-The post script (celsius.loop) prints pm_deg once for each loop.
+The post script (celsius.phase_margin) prints pm_deg once for each loop.
 
 3. startup: cgen and its bias from a supply ramp and from EN
 ------------------------------------------------------------
@@ -87,7 +87,7 @@ I1 and I2 at their nominal 3.2 and 12.0 nA; and the kit's MIM values drawn.
 ``benches/fll_loop.sh`` sets the VC points around each corner's lock points
 (0.29-0.32 V at tt, 0.35-0.38 V at ss and 0 C, 0.20-0.23 V at ff and 70 C):
 a point far below gives too few edges, one far above runs the rings at MHz.
-celsius.fll then prints pm_deg for each loop from the sampled-data model
+celsius.fll_margin then prints pm_deg for each loop from the sampled-data model
 (V_IN- pole, half-period delay).
 
 6. line: line sensitivity of the calibrated temperature

@@ -1,12 +1,12 @@
 # ==========================================================================
-# test_loops.py: tests of the two-loop spread and ratio windows
+# test_lock.py: tests of the two-loop spread and ratio windows
 # ==========================================================================
 import math
 
 import numpy as np
 import pytest
 
-from celsius import loops
+from celsius import lock
 from celsius.line import LineError
 
 
@@ -22,11 +22,11 @@ def test_spread_known_answer():
     periods = np.tile([1.0, 1.01], 50)
     times = np.concatenate([[0.0], np.cumsum(periods)])
     expected = 0.01 / math.sqrt(2.0) / 1.005 * 100.0
-    assert loops.spread_pct(times) == pytest.approx(expected, rel=1e-3)
+    assert lock.spread_pct(times) == pytest.approx(expected, rel=1e-3)
 
 
 def test_spread_of_a_steady_clock_is_zero():
-    assert loops.spread_pct(np.arange(100) * 5e-5) == pytest.approx(0.0, abs=1e-9)
+    assert lock.spread_pct(np.arange(100) * 5e-5) == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(3.9, 3.9039), (3.9039, 3.9)])
@@ -38,13 +38,13 @@ def test_ratio_span_either_order(first, second):
     n_mid = first * t_mid / period
     n = np.arange(1, int(n_mid + second * 16) - 1)
     ck2 = np.where(n <= n_mid, n * period / first, t_mid + (n - n_mid) * period / second)
-    span = loops.ratio_span_pct(ck1, ck2)
+    span = lock.ratio_span_pct(ck1, ck2)
     assert span == pytest.approx(abs(second - first) / ((first + second) / 2) * 100.0, rel=0.1)
 
 
 def test_too_few_windows_fail():
     with pytest.raises(LineError):
-        loops.ratio_span_pct(np.arange(17) * 1e-5, np.arange(80) * 2.5e-6)
+        lock.ratio_span_pct(np.arange(17) * 1e-5, np.arange(80) * 2.5e-6)
 
 
 def test_unlocked_record_fails():
@@ -52,7 +52,7 @@ def test_unlocked_record_fails():
     ck1 = np.cumsum(np.linspace(40e-6, 60e-6, 80))
     ck2 = np.arange(0, 4e-3, 13e-6)
     record = {"time": t, "ck1": square(ck1, t), "ck2": square(ck2, t)}
-    result, refusal = loops.measure(record, 1.8, 0.0, 2e-3)
+    result, refusal = lock.measure(record, 1.8, 0.0, 2e-3)
     assert "CK1" in refusal and "lock_ms_ck1" not in result
 
 
@@ -63,10 +63,22 @@ def test_locked_record(tmp_path):
     data = np.column_stack([t, square(ck1, t), square(ck2, t)])
     path = tmp_path / "run.dat"
     np.savetxt(path, data)
-    assert loops.main([str(path), "--vdd", "1.8", "--ten", "0", "--window", "2e-3"]) == 0
+    assert lock.main([str(path), "--vdd", "1.8", "--ten", "0", "--window", "2e-3"]) == 0
 
 
 def test_garbled_record_fails(tmp_path):
     path = tmp_path / "run.dat"
     path.write_text("0 0 0\n1e-6 x 0\n")
-    assert loops.main([str(path), "--vdd", "1.8", "--ten", "0", "--window", "1e-3"]) == 2
+    assert lock.main([str(path), "--vdd", "1.8", "--ten", "0", "--window", "1e-3"]) == 2
+
+
+@pytest.mark.parametrize("f1, f2", [(20e3, 75e3), (75e3, 20e3)])
+def test_mean_ratio_known_answer(f1, f2):
+    ck1 = np.arange(40) / f1
+    ck2 = 3e-7 + np.arange(150) / f2
+    assert lock.mean_ratio(ck1, ck2) == pytest.approx(f2 / f1, rel=1e-9)
+
+
+def test_mean_ratio_needs_edges():
+    with pytest.raises(LineError):
+        lock.mean_ratio(np.array([0.0, 1e-5]), np.arange(10) * 1e-6)

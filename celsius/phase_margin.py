@@ -1,5 +1,5 @@
 # ==========================================================================
-# loop.py: phase margin from an AC sweep of a loop gain
+# phase_margin.py: phase margin from an AC sweep of a loop gain
 # ==========================================================================
 """Phase margin from an AC sweep of a loop gain.
 
@@ -15,7 +15,7 @@ samples, phase interpolated in log f),
 and where |L| crosses 1 more than once the smallest margin is reported,
 with its frequency.
 
-Command line: ``python3 -m celsius.loop FILE`` reads the file that ngspice's
+Command line: ``python3 -m celsius.phase_margin FILE`` reads the file that ngspice's
 ``wrdata FILE v(loop)`` writes after an AC analysis: three columns,
 
     frequency_hz  re(L)  im(L)
@@ -134,12 +134,12 @@ def _first_content(lines):
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 1:
-        print("usage: python3 -m celsius.loop FILE  (columns: frequency re(L) im(L))", file=sys.stderr)
+        print("usage: python3 -m celsius.phase_margin FILE  (columns: frequency re(L) im(L))", file=sys.stderr)
         return 2
     try:
         unity, pm = phase_margin(*read_wrdata(args[0]))
     except LoopError as err:
-        print(f"celsius.loop: {err}", file=sys.stderr)
+        print(f"celsius.phase_margin: {err}", file=sys.stderr)
         return 2
     print(f"pm_deg = {pm:.6g}")
     print(f"unity_hz = {unity:.6g}")

@@ -1,13 +1,13 @@
 # ==========================================================================
-# test_fll.py: tests of the sampled-loop phase margin
+# test_fll_margin.py: tests of the sampled-loop phase margin
 # ==========================================================================
-"""Tests of celsius.fll: known answers, parsing, and inputs that must fail."""
+"""Tests of celsius.fll_margin: known answers, parsing, and inputs that must fail."""
 
 import math
 
 import pytest
 
-from celsius import fll
+from celsius import fll_margin
 
 
 def single_pole_loop(f_lock=20e3, c_in=2e-12, kp=0.5, k_vco=4e5):
@@ -35,7 +35,7 @@ def closed_form(p):
 def test_single_pole_with_half_period_delay(f_lock, c_in):
     # k_vco = f / (n UT) with n UT = 45 mV, as a subthreshold-starved vco
     p = single_pole_loop(f_lock=f_lock, c_in=c_in, k_vco=f_lock / 0.045)
-    pm, fc = fll.phase_margin(p)
+    pm, fc = fll_margin.phase_margin(p)
     pm_ref, fc_ref = closed_form(p)
     assert pm == pytest.approx(pm_ref, abs=0.05)
     assert fc == pytest.approx(fc_ref, rel=1e-4)
@@ -44,7 +44,7 @@ def test_single_pole_with_half_period_delay(f_lock, c_in):
 def test_delay_is_half_a_period_not_a_period_nor_absent():
     # w_c T/2 is ~20 deg here: a full-period delay or none would move PM by ~20 deg
     p = single_pole_loop(f_lock=12e3, c_in=2e-12, k_vco=3e5)
-    pm, fc = fll.phase_margin(p)
+    pm, fc = fll_margin.phase_margin(p)
     wc = 2 * math.pi * fc
     delay_deg = math.degrees(wc / (2 * p["f_lock"]))
     assert delay_deg > 10.0
@@ -57,9 +57,9 @@ def test_delay_is_half_a_period_not_a_period_nor_absent():
 def test_proportional_gain_doubled_moves_crossover():
     # a factor of 2 in the proportional path (gm or 1/g_rep) must show
     p = single_pole_loop()
-    _, fc1 = fll.phase_margin(p)
+    _, fc1 = fll_margin.phase_margin(p)
     q = dict(p, gm=2 * p["gm"])
-    _, fc2 = fll.phase_margin(q)
+    _, fc2 = fll_margin.phase_margin(q)
     assert fc2 / fc1 == pytest.approx(closed_form(q)[1] / closed_form(p)[1], rel=1e-3)
     assert fc2 / fc1 > 1.9
 
@@ -67,21 +67,21 @@ def test_proportional_gain_doubled_moves_crossover():
 def test_pi_zero_costs_phase():
     # with a finite C_OUT the integrator adds phase lag: PM must drop
     p = single_pole_loop()
-    pm_p, _ = fll.phase_margin(p)
-    pm_pi, _ = fll.phase_margin(dict(p, c_out=2.5e-12))
+    pm_p, _ = fll_margin.phase_margin(p)
+    pm_pi, _ = fll_margin.phase_margin(dict(p, c_out=2.5e-12))
     assert pm_pi < pm_p - 5.0
 
 
 def test_wrong_sign_is_caught():
     # negative VCO gain means positive feedback: a figure out of range
-    with pytest.raises(fll.FigureError):
-        fll.phase_margin(dict(single_pole_loop(), k_vco=-4e5))
+    with pytest.raises(fll_margin.FigureError):
+        fll_margin.phase_margin(dict(single_pole_loop(), k_vco=-4e5))
 
 
 def test_unstable_loop_reports_no_crossing():
     # enormous proportional gain: |L| > 1 up to f_lock/2
-    with pytest.raises(fll.FigureError):
-        fll.phase_margin(single_pole_loop(kp=1e4))
+    with pytest.raises(fll_margin.FigureError):
+        fll_margin.phase_margin(single_pole_loop(kp=1e4))
 
 
 FILE = """
@@ -103,7 +103,7 @@ other_figure = 3
 
 
 def test_parse_two_loops_in_order():
-    loops = fll.parse(FILE)
+    loops = fll_margin.parse(FILE)
     assert list(loops) == [1, 2]
     assert loops[1]["f_lock"] == 20000.0 and loops[2]["f_lock"] == 75000.0
     assert loops[1]["gm"] == loops[2]["gm"] == 1.1e-8
@@ -113,13 +113,13 @@ def test_parse_two_loops_in_order():
 def test_cli_prints_one_pm_per_loop(tmp_path, capsys):
     f = tmp_path / "fig.txt"
     f.write_text(FILE)
-    assert fll.main([str(f)]) == 0
+    assert fll_margin.main([str(f)]) == 0
     out = capsys.readouterr().out.strip().splitlines()
     assert len(out) == 2 and all(line.startswith("pm_deg = ") for line in out)
     pms = [float(line.split("=")[1]) for line in out]
-    loops = fll.parse(FILE)
+    loops = fll_margin.parse(FILE)
     for pm, tag in zip(pms, (1, 2)):
-        assert pm == pytest.approx(fll.phase_margin(loops[tag])[0], abs=0.01)
+        assert pm == pytest.approx(fll_margin.phase_margin(loops[tag])[0], abs=0.01)
 
 
 @pytest.mark.parametrize("text", [
@@ -133,11 +133,29 @@ def test_cli_prints_one_pm_per_loop(tmp_path, capsys):
 def test_bad_input_fails(tmp_path, capsys, text):
     f = tmp_path / "bad.txt"
     f.write_text(text)
-    assert fll.main([str(f)]) != 0
+    assert fll_margin.main([str(f)]) != 0
     captured = capsys.readouterr()
     assert "pm_deg" not in captured.out
     assert captured.err.strip()
 
 
 def test_missing_file_fails(tmp_path):
-    assert fll.main([str(tmp_path / "none.txt")]) != 0
+    assert fll_margin.main([str(tmp_path / "none.txt")]) != 0
+
+
+def test_two_shares_halve_the_delay():
+    # two capacitors taking turns: the charge leaves a quarter period later
+    p = single_pole_loop(f_lock=12e3, c_in=2e-12, k_vco=3e5)
+    pm_one, fc = fll_margin.phase_margin(p)
+    p["shares"] = 2.0
+    pm_two, fc_two = fll_margin.phase_margin(p)
+    assert fc_two == pytest.approx(fc, rel=1e-3)
+    quarter = math.degrees(2 * math.pi * fc / (4 * p["f_lock"]))
+    assert pm_two - pm_one == pytest.approx(quarter, abs=0.1)
+
+
+def test_zero_shares_fail():
+    p = single_pole_loop()
+    p["shares"] = 0.0
+    with pytest.raises(fll_margin.FigureError):
+        fll_margin.phase_margin(p)

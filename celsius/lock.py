@@ -1,5 +1,5 @@
 # ==========================================================================
-# loops.py: lock, period spread and ratio windows of both loops
+# lock.py: lock, period spread and ratio windows of both loops
 # ==========================================================================
 """For each clock of a two-loop record (time ck1 ck2) after both locks:
 
@@ -9,6 +9,9 @@
     ratio_span_pct (max - min) / mean of f2/f1 over windows of 16 CK1 periods
                    moving by one period, f2 from the CK2 edges inside; the
                    count's 64-period windows spread less than these
+    f2_f1          f2/f1 over the whole window, each from its first to its
+                   last rising edge there (runs at two solver settings are
+                   compared on it)
 
 A clock not locked before the window fails the run (exit 2) after the
 spreads are printed.
@@ -54,6 +57,17 @@ def ratio_span_pct(ck1, ck2, periods=RATIO_PERIODS):
     return float((ratios.max() - ratios.min()) / ratios.mean() * 100.0)
 
 
+def mean_ratio(ck1, ck2):
+    """f2/f1, each frequency from its first to its last edge."""
+    rates = []
+    for name, times in (("CK1", ck1), ("CK2", ck2)):
+        times = np.asarray(times, dtype=float)
+        if times.size < 3:
+            raise LineError(f"{times.size} {name} edges: too few for a frequency")
+        rates.append((times.size - 1) / (times[-1] - times[0]))
+    return float(rates[1] / rates[0])
+
+
 def measure(record, vdd, ten, window):
     """Figures over the last `window` seconds, and why the loops are not
     locked there (or None)."""
@@ -74,11 +88,12 @@ def measure(record, vdd, ten, window):
         inside[name] = times[times >= t_end - window]
         result[f"spread_pct_{name}"] = spread_pct(inside[name])
     result["ratio_span_pct"] = ratio_span_pct(inside["ck1"], inside["ck2"])
+    result["f2_f1"] = mean_ratio(inside["ck1"], inside["ck2"])
     return result, refusal
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m celsius.loops")
+    parser = argparse.ArgumentParser(prog="python3 -m celsius.lock")
     parser.add_argument("record")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--ten", type=float, required=True)
@@ -88,13 +103,13 @@ def main(argv=None):
     try:
         result, refusal = measure(read_record(args.record), args.vdd, args.ten, args.window)
     except (LineError, edges.WaveformError) as err:
-        print(f"celsius.loops: {err}", file=sys.stderr)
+        print(f"celsius.lock: {err}", file=sys.stderr)
         return 2
     for name, value in result.items():
         print(f"{name}{args.tag} = {value:.6g}")
     if refusal:
         # spreads stay printed, for diagnosis; the run is not a locked one
-        print(f"celsius.loops: {refusal}", file=sys.stderr)
+        print(f"celsius.lock: {refusal}", file=sys.stderr)
         return 2
     return 0
 

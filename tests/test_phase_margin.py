@@ -1,7 +1,7 @@
 # ==========================================================================
-# test_loop.py: tests of the AC loop phase margin
+# test_phase_margin.py: tests of the AC loop phase margin
 # ==========================================================================
-"""Tests of celsius.loop: phase margin from an AC loop-gain sweep."""
+"""Tests of celsius.phase_margin: phase margin from an AC loop-gain sweep."""
 
 import subprocess
 import sys
@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from celsius import loop
+from celsius import phase_margin
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -27,7 +27,7 @@ def two_pole(f, fu_over_p=1.0):
 @pytest.mark.parametrize("x, pm", [(1.0, 45.0), (np.sqrt(3), 30.0), (1 / np.sqrt(3), 60.0)])
 def test_known_margin(x, pm):
     f = np.logspace(1, 5, 401)
-    fu, got = loop.phase_margin(f, two_pole(f, x))
+    fu, got = phase_margin.phase_margin(f, two_pole(f, x))
     assert got == pytest.approx(pm, abs=0.05)
     assert fu == pytest.approx(1e3 * x, rel=2e-3)
 
@@ -38,7 +38,7 @@ def test_unwraps_through_minus_180():
     s = 2j * np.pi * f
     p = 2 * np.pi * 100
     g = 1000 / (1 + s / p) ** 3
-    fu, pm = loop.phase_margin(f, g)
+    fu, pm = phase_margin.phase_margin(f, g)
     w = np.sqrt(1000 ** (2 / 3) - 1)  # |L| = 1 at w * 100 Hz
     assert fu == pytest.approx(100 * w, rel=2e-3)
     assert pm == pytest.approx(180 - 3 * np.degrees(np.arctan(w)), abs=0.1)
@@ -49,8 +49,8 @@ def test_phase_from_a_whole_turn_away():
     f = np.logspace(1, 5, 401)
     g = two_pole(f)
     mag, ph = np.abs(g), np.degrees(np.angle(g)) + 360.0
-    assert loop.phase_margin_polar(f, mag, ph)[1] == pytest.approx(45.0, abs=0.05)
-    assert loop.phase_margin_polar(f, 20 * np.log10(mag), ph - 720.0, db=True)[1] == pytest.approx(45.0, abs=0.05)
+    assert phase_margin.phase_margin_polar(f, mag, ph)[1] == pytest.approx(45.0, abs=0.05)
+    assert phase_margin.phase_margin_polar(f, 20 * np.log10(mag), ph - 720.0, db=True)[1] == pytest.approx(45.0, abs=0.05)
 
 
 @pytest.mark.parametrize("phases, pm, fu", [
@@ -62,7 +62,7 @@ def test_worst_of_several_crossings_in_either_order(phases, pm, fu):
     lf = np.log10(f)
     level = np.interp(lf, [0, 1, 2, 3], [20, -20, 20, -20])  # crosses 0 dB at 10^0.5, 10^1.5, 10^2.5
     phase = np.interp(lf, [0, 0.5, 1.5, 2.5, 3], phases)
-    got_fu, got = loop.phase_margin_polar(f, level, phase, db=True)
+    got_fu, got = phase_margin.phase_margin_polar(f, level, phase, db=True)
     assert got == pytest.approx(pm, abs=1e-6)
     assert got_fu == pytest.approx(fu, rel=1e-6)
 
@@ -75,12 +75,12 @@ def test_worst_of_several_crossings_in_either_order(phases, pm, fu):
     ([1.0], [2.0], "at least two"),
 ])
 def test_refuses(f, g, words):
-    with pytest.raises(loop.LoopError, match=words):
-        loop.phase_margin(f, g)
+    with pytest.raises(phase_margin.LoopError, match=words):
+        phase_margin.phase_margin(f, g)
 
 
 def run(*args):
-    return subprocess.run([sys.executable, "-m", "celsius.loop", *map(str, args)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "celsius.phase_margin", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, check=False)
 
 

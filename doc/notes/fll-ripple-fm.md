@@ -14,7 +14,7 @@ grows with the sawtooth.
 **Fix.** A 0.4 pF MIM from VC to VSS shunts the ripple, and C_IN- is 4 pF.
 Window-to-window spread of loop 2: 0.65 %. Whole core at tt (schematic,
 development deck, no logic): f2/f1 = 3.903 against I(MB1)/I(MA1) = 3.912,
--0.23 %. Sampled-loop phase margin from celsius.fll on estimated block
+-0.23 %. Sampled-loop phase margin from celsius.fll_margin on estimated block
 figures: 52 deg (loop 1) and 87 deg (loop 2).
 
 **Still open.** Period to period the CK periods still vary by 1.3 % (loop 1)
