@@ -39,19 +39,17 @@ test: build unit rtl-test signoff pending
 convert: build
 	signoff sim signoff/celsius.toml convert --corner tt
 
-# Runs outside CI, on benches/extra.toml: both loops' spread and their
-# f2/f1 against trtol 0.03 at the three corners, the scr's charge at both
-# lock frequencies, the rings' duty over mismatch, and each block's
-# shortest bench at the crossings of the ranges.
+# Runs outside CI, on benches/extra.toml: both loops' spread at tt, the
+# scr's charge at both lock frequencies, the rings' duty over mismatch,
+# and each block's shortest bench at the crossings of the ranges.
 CROSSINGS := x_ss_cold_typ_rc,x_ff_hot_low_vdd,x_ss_low_rc,x_ff_high_rc
 loops:
-	signoff sim benches/extra.toml loops --corner tt,ss_cold,ff_hot -j 3 --out build/loops
+	signoff sim benches/extra.toml loops --corner tt --out build/loops
 	signoff sim benches/extra.toml scr_charge --corner tt,ss_cold,ff_hot -j 3 --out build/scr_charge
 
-# Both rings' duty over 30 mismatch seeds at tt, and its effect on f2/f1
-# through the scr (design review R20, R33).
+# Both rings' duty over 30 mismatch seeds at tt (design review R20).
 duty:
-	signoff sim benches/extra.toml vco_duty --corner tt --samples 30 -j 4 --out build/duty
+	signoff sim benches/extra.toml vco_duty --corner tt --samples 30 -j 2 --out build/duty
 
 crossings:
 	signoff sim benches/extra.toml cgen_dc cgen_loop startup fll_loop --samples 0 \

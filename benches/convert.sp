@@ -45,8 +45,8 @@ Rtest stest test 1k
 * is drawn and extracted, so its devices have no schematic names to read.
 Xbias vdd 0 en ir ibc ibf1 ibf2 nbias
 Xgen  vdd 0 vref en ir ibc i1 i2 cgen
-Xfll1 vdd 0 vref i1 en ibf1 ck1 cfc ws=0.42
-Xfll2 vdd 0 vref i2 en ibf2 ck2 cfc ws=1.68
+Xfll1 vdd 0 vref i1 en ibf1 ck1 cfc ws=1.68
+Xfll2 vdd 0 vref i2 en ibf2 ck2 cfc ws=6.3
 .probe I(Xgen,7) I(Xgen,8)
 
 * ---- transistor loads on CK1 and CK2: the cells that take them in the
@@ -115,10 +115,11 @@ Ctclk2 tclk2 0 10f
 * minute; KLU gave 0.13, KLU with reltol 1e-3 0.45 (tt, first 0.3 ms). At
 * 1e-3 the voltages are still resolved to 1 uV + 0.1 % (8 uV on VD1) and the
 * currents to 1 pA + 0.1 %.
-* trtol 0.05 (default 7): the loosest truncation control at which both
-* loops' f2/f1 stays within 0.02 % of a run at 0.03 (doc/notes
-* fll-solver-trtol, fll-ring-trtol).
-.option method=gear klu reltol=1e-3 trtol=0.05
+* trtol 0.03 (default 7): with the default the vco's fire landed anywhere in
+* a long step and the CK periods varied by 1-4 % period to period; 0.03 gives
+* below 0.1 % at about eight times the analog core's CPU time per simulated
+* ms (doc/notes fll-solver-trtol).
+.option method=gear klu reltol=1e-3 trtol=0.03
 .control
 save ck1 ck2 tclk1 tclk2 busy done done_late err c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 save vdd#branch vref#branch

@@ -1,9 +1,9 @@
 * ==========================================================================
 * fll_blocks.sp: block figures of the frequency-locked loops
 * ==========================================================================
-* trtol as in the convert bench (doc/notes fll-ring-trtol)
-.option method=gear trtol=0.05
-.param VDDV={vdd} VOUT=0.29 VCV=0.29 WS=0.42
+* trtol: doc/notes fll-solver-trtol
+.option method=gear trtol=0.03
+.param VDDV={vdd} VOUT=0.29 VCV=0.29 WS=1.68
 .csparam vca_v={VCA}
 .csparam vcb_v={VCB}
 .csparam tstop_v={TSTOP}
@@ -26,7 +26,7 @@ Vac inp inp0 0 ac 1
 * replica: one famp bias unit off IB into the REP diode (as in cfc)
 XRPM rep ib vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vrp rep repd 0 ac 0
-XRD repd repd 0 0 sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRD repd repd 0 0 sky130_fd_pr__nfet_01v8 L=8 W=5.88 nf=14 ad=1.705 as=1.705 pd=12.34 ps=12.34
 Irac 0 repd dc 0 ac 1e-12
 * vco under test, VC from the bench, CK loaded as in cfc (scr gates + logic)
 Vvc vc 0 {VCV}
@@ -35,8 +35,7 @@ XV vdd 0 vc ven ck vco ws={WS}
 Ck ck 0 15f
 .control
 * every figure is kept in a string variable (set): vectors die with their plot
-* C_SC: both of the scr's 17.53 um MIMs
-let csc = 2*2e-15*(17.53+0.15)*(17.53+0.15)
+let csc = 2e-15*24.85*24.85
 set csc = $&csc
 set flock1 = $&csc
 let flock1 = 3.2e-9/(csc*0.128)
@@ -58,7 +57,7 @@ set a0 = $&a0
 set gm = $&gm
 set grep = $&grep
 * ---- vco: two VC points per ring, VCA and VCB ----
-alterparam WS=0.42
+alterparam WS=1.68
 alterparam VCV=$&vca_v
 reset
 tran 0.1u $&tstop_v 0 1u
@@ -73,7 +72,7 @@ meas tran ta when v(ck)=0.9 rise=2
 meas tran tb when v(ck)=0.9 rise=5
 let fx = 3/(tb - ta)
 set f1b = $&fx
-alterparam WS=1.68
+alterparam WS=6.3
 alterparam VCV=$&vca_v
 reset
 tran 0.1u $&tstop_v 0 1u
@@ -104,7 +103,6 @@ echo "c_out = $&cout" >> fll_blocks.txt
 echo "c_in = $&cin" >> fll_blocks.txt
 echo "c_sc = $csc" >> fll_blocks.txt
 echo "vref = 0.128" >> fll_blocks.txt
-echo "shares = 2" >> fll_blocks.txt
 echo "c_vc = 4.05e-13" >> fll_blocks.txt
 echo "k_vco_1 = $&kvco1" >> fll_blocks.txt
 echo "f_lock_1 = $flock1" >> fll_blocks.txt

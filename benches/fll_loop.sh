@@ -6,17 +6,18 @@ set -eu
 dir="$SIGNOFF_DIR"
 deck="$dir/fll_blocks_run.sp"
 # VC test points around the corner's lock points (Benches, section 5):
-# both rings lock near 0.37 V at tt, ~0.32 V at ff, 70 C and ~0.44 V at
-# ss, 0 C. Run length: ring 1 at the lower point gives its fifth edge
-# within the run (7.8 kHz at 0.34 V, tt; ~10 kHz at 0.28 V, ff, 70 C).
-# ff below 50 C (a crossing of the ranges) takes the typical points.
+# rings 1 and 2 lock near 0.29 and 0.32 V at tt, 0.35 and 0.38 V at ss,
+# 0 C, 0.20 and 0.23 V at ff, 70 C. Run length: ring 1 at the fast corner's
+# lower point (~15 kHz) gives its fifth edge within 0.4 ms.
+# ff below 50 C (a crossing of the ranges) takes the typical points: its
+# rings at 0.18 V and 27 C gave fewer than two edges in 0.5 ms.
 temp=$(sed -n 's/^\.temp *//p' "$SIGNOFF_HEADER" | head -1)
 [ -n "$temp" ] || { echo "fll_loop: no .temp in $SIGNOFF_HEADER" >&2; exit 1; }
 warm=$(awk -v t="$temp" 'BEGIN { print (t >= 50) ? 1 : 0 }')
 case "$SIGNOFF_PROCESS.$warm" in
-  ss.*) vca=0.40 vcb=0.48 tstop=1.5m ;;
-  ff.1) vca=0.28 vcb=0.34 tstop=0.8m ;;
-  *)    vca=0.34 vcb=0.40 tstop=1.5m ;;
+  ss.*) vca=0.32 vcb=0.38 tstop=1.5m ;;
+  ff.1) vca=0.18 vcb=0.24 tstop=0.5m ;;
+  *)    vca=0.27 vcb=0.33 tstop=1.5m ;;
 esac
 {
   echo "* fll_blocks at corner $SIGNOFF_CORNER"

@@ -4,8 +4,8 @@
 
 * gear: trapezoidal steps ring in the currents of sources holding nodes
 * KLU and reltol 1e-3 for run time, as in the convert bench
-* trtol 0.05 as in the convert bench (doc/notes fll-ring-trtol)
-.option method=gear klu reltol=1e-3 trtol=0.05
+* trtol 0.03 as in the convert bench (doc/notes fll-solver-trtol)
+.option method=gear klu reltol=1e-3 trtol=0.03
 .param ten=20u
 .csparam tstop_v={tstop}
 

@@ -6,11 +6,9 @@ set -eu
 dir="$SIGNOFF_DIR"
 root="$PWD"
 
-# The analog core at the corner's supply, once at the benches' own
-# truncation control (line_core.sp's trtol) and once at trtol 0.03: both
-# loops' f2/f1 must agree within 0.02 % (doc/notes fll-ring-trtol).
-bench_trtol=$(sed -n 's/^\.option.* trtol=\([0-9.]*\).*/\1/p' benches/line_core.sp)
-[ -n "$bench_trtol" ] || { echo "loops: no trtol in benches/line_core.sp" >&2; exit 1; }
+# The analog core at the corner's supply, once with the benches' truncation
+# control (trtol 0.03) and once with ngspice's default (trtol 7): the
+# spread falls with the control (doc/notes fll-solver-trtol).
 deck() {
   mkdir -p "$dir/$1"
   {
@@ -20,21 +18,21 @@ deck() {
     echo ".include \"$root/cells/cfc.spice\""
     echo ".include \"$root/cells/celsius.spice\""
     echo ".param vsup=$SIGNOFF_VDD tstop=3.5m"
-    grep -v '^\.end *$' benches/line_core.sp | sed '1d' | sed "s/trtol=$bench_trtol/trtol=$2/"
+    grep -v '^\.end *$' benches/line_core.sp | sed '1d' | sed "s/trtol=0\.03/trtol=$2/"
     echo ".end"
   } > "$dir/$1/run.sp"
   grep -q "trtol=$2" "$dir/$1/run.sp" || { echo "loops: trtol not set in part $1" >&2; exit 1; }
 }
-deck bench "$bench_trtol"
 deck fine   0.03
+deck coarse 7
 
 # Both runs side by side, each on one thread.
-for part in bench fine; do
+for part in fine coarse; do
   (cd "$dir/$part" && ngspice -b run.sp > run.log 2>&1) &
   eval "pid_$part=$!"
 done
 failed=""
-for part in bench fine; do
+for part in fine coarse; do
   eval "wait \$pid_$part" || failed="$failed $part"
   if grep -Eq '^(Error|error)|failed!|out of interval|aborted|Timestep too small' "$dir/$part/run.log"; then
     failed="$failed $part"
@@ -45,11 +43,6 @@ if [ -n "$failed" ]; then
   exit 1
 fi
 
-status=0
-python3 -m celsius.lock "$dir/bench/line_core.dat" --vdd "$SIGNOFF_VDD" --ten 20e-6 --window 1e-3 > "$dir/bench.txt" || status=1
-python3 -m celsius.lock "$dir/fine/line_core.dat"  --vdd "$SIGNOFF_VDD" --ten 20e-6 --window 1e-3 --tag _trtol0p03 > "$dir/fine.txt" || status=1
-cat "$dir/bench.txt" "$dir/fine.txt"
-[ $status -eq 0 ] || { echo "loops: a run gave no locked figures (see above)" >&2; exit 1; }
-ratio_bench=$(sed -n 's/^f2_f1 = //p' "$dir/bench.txt")
-ratio_fine=$(sed -n 's/^f2_f1_trtol0p03 = //p' "$dir/fine.txt")
-python3 -c "print(f'f2f1_trtol_diff_pct = {100 * ($ratio_bench / $ratio_fine - 1):.4f}')"
+python3 -m celsius.lock "$dir/fine/line_core.dat"   --vdd "$SIGNOFF_VDD" --ten 20e-6 --window 1e-3
+python3 -m celsius.lock "$dir/coarse/line_core.dat" --vdd "$SIGNOFF_VDD" --ten 20e-6 --window 1e-3 --tag _trtol7 \
+  || echo "loops: the run with the default truncation control gave no figures (see above)"

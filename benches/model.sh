@@ -12,9 +12,9 @@ root="$PWD"
 # tt and ss, more at ff (0.88 ms in 14 minutes), inside 15 CPU minutes a
 # corner with the blocks (~2.5 minutes).
 case "$SIGNOFF_PROCESS" in
-  ss) vcl1=0.44 vcl2=0.44 tstop=0.95m window=0.35m ;;
-  ff) vcl1=0.31 vcl2=0.32 tstop=0.8m  window=0.3m ;;
-  *)  vcl1=0.37 vcl2=0.37 tstop=0.95m window=0.35m ;;
+  ss) vcl1=0.35 vcl2=0.38 tstop=0.95m window=0.35m ;;
+  ff) vcl1=0.20 vcl2=0.23 tstop=0.8m  window=0.3m ;;
+  *)  vcl1=0.29 vcl2=0.32 tstop=0.95m window=0.35m ;;
 esac
 
 # CPU bound of each ngspice run (s): a backstop

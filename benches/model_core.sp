@@ -1,9 +1,9 @@
 * ==========================================================================
 * model_core.sp: the analog core at lock, for the model's comparison
 * ==========================================================================
-* gear, reltol 1e-3 and trtol 0.05 as in the convert bench; no KLU: with
+* gear, reltol 1e-3 and trtol 0.03 as in the convert bench; no KLU: with
 * it the held operating point did not converge and fell to a transient one
-.option method=gear reltol=1e-3 trtol=0.05
+.option method=gear reltol=1e-3 trtol=0.03
 .csparam tstop_v={TSTOP}
 
 Vsup vsup  0 {vdd}
@@ -16,17 +16,19 @@ Cref vref  0 1p
 Xbias vsup 0 en ir ibc ibf1 ibf2 nbias
 Xgen  vsup 0 vref en ir ibc i1 i2 cgen
 .probe I(Xgen,7) I(Xgen,8)
-Xfll1 vsup 0 vref i1 en ibf1 ck1 cfc ws=0.42
-Xfll2 vsup 0 vref i2 en ibf2 ck2 cfc ws=1.68
+Xfll1 vsup 0 vref i1 en ibf1 ck1 cfc ws=1.68
+Xfll2 vsup 0 vref i2 en ibf2 ck2 cfc ws=6.3
 Cck1  ck1 0 15f
 Cck2  ck2 0 15f
 
 .include model_nodeset.sp
 .ic v(i1)=0.128 v(i2)=0.128 v(xfll1.vc)={VCL1} v(xfll2.vc)={VCL2}
-* each ring started from one known pattern: its DC point is the metastable
-* middle of the ring
-.ic v(xfll1.xvco.n1)=0 v(xfll1.xvco.n2)={vdd} v(xfll1.xvco.n3)=0 v(xfll1.xvco.n4)={vdd}
-.ic v(xfll2.xvco.n1)=0 v(xfll2.xvco.n2)={vdd} v(xfll2.xvco.n3)=0 v(xfll2.xvco.n4)={vdd}
+* each ring placed near the end of its first ramp (fire at VSG ~0.6-0.8 V):
+* its DC point is a dead state, and a whole first ramp charged C_IN- by
+* ~70 mV with nothing sampled, so loop 1 took over 1 ms to recover
+.ic v(xfll1.xvco.ql)={vdd} v(xfll1.xvco.qlb)=0 v(xfll1.xvco.a1)={vdd-0.6}
+.ic v(xfll2.xvco.ql)={vdd} v(xfll2.xvco.qlb)=0 v(xfll2.xvco.a1)={vdd-0.6}
+
 .control
 set wr_singlescale
 option numdgt=15

@@ -12,11 +12,9 @@ XA     vdd 0 inp inn out ib en famp
 Vout   out  0 dc {VCL1} ac 0
 Hs     s    0 Vout 1
 
-* the loops' MIM capacitors at the corner: C_SC (the scr's two halves)
-* and C_IN- as drawn
+* the loops' MIM capacitors at the corner: C_SC and C_IN- as drawn
 Vcs    cs   0 dc 0 ac 0
-XCSA   cs   0 sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53
-XCSB   cs   0 sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53
+XCSC   cs   0 sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 Vci    ci   0 dc 0 ac 0
 XCIN   ci   0 sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
 

@@ -19,10 +19,9 @@ Rck2 ck20 ck2 1k
 X1 vdd 0 in1 ck1 scr
 X2 vdd 0 in2 ck2 scr
 
-* the drawn C_SC at the corner: both halves, by AC
+* the drawn C_SC at the corner, by AC
 Vcs cs 0 dc 0 ac 0
-XCA cs 0 sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53
-XCB cs 0 sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53
+XCS cs 0 sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
 
 .option method=gear reltol=1e-5 abstol=1e-15 chgtol=1e-18
 .csparam f1v={f1}

@@ -8,7 +8,7 @@
 * with 2 pF, -0.07 % with 6 pF (loop 1 PM then 45 deg). A larger C_OUT
 * settled too slowly (integrator pole ~0.6 g_rep/C_OUT).
 * Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (um).
-.subckt cfc VDD VSS VREF IIN EN IB CK ws=0.42
+.subckt cfc VDD VSS VREF IIN EN IB CK ws=1.68
 XAMP VDD VSS IIN VREF VC IB EN famp
 XSCR VDD VSS IIN CK scr
 XVCO VDD VSS VC EN CK vco ws={ws}
@@ -22,13 +22,13 @@ XIEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.12
 * replica current: one famp bias unit (W=1 L=4 off IB: ~1 nA) behind an EN switch
 XRPE rp0 enb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRPM REP IB rp0 VDD sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* replica diode: one finger of the vco starver's (0.42/2): at ~1 nA it sits
-* just below ring 1's lock VC (~1.2 nA a finger at 19 kHz, tt)
-XRD REP REP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* replica diode: 14 fingers of the vco starver's (0.42/8): at ~1 nA it sits
+* near ring 1's lock VC at tt (its starver carries ~0.07 nA a finger at 20 kHz)
+XRD REP REP VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=5.88 nf=14 ad=1.705 as=1.705 pd=12.34 ps=12.34
 XRDE REP enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * V_IN- held at VREF while EN is low (no current: both ends at VREF)
 XHLD IIN enb VREF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* estimated wire loads (plain C: wire estimates): VC runs to 12 starver gates
+* estimated wire loads (plain C: wire estimates): VC runs to 6 starver gates
 CWVC VC VSS 5f
 * C_VC = 0.4 pF (MIM 14.1 um square): ripple shunt on VC (see the sizes)
 XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 W=14.1 L=14.1

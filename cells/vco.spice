@@ -1,129 +1,102 @@
 * ==========================================================================
-* vco.spice: current-starved five-stage ring oscillator
+* vco.spice: current-controlled two-ramp relaxation oscillator
 * ==========================================================================
-* Parameter ws: NMOS starver width in whole 0.42 um fingers (the kit's VT
+* f_CK = I_s / (2 C_A dV),  dV = VSG(I_h) ~ 0.6-0.8 V
+* Every PMOS on A and B is long or hvt: at ff, 70 C a short pfet_01v8 of
+* 0.42 um leaks ~1.5 nA at VSG = 0, above both the holder and the starver,
+* and the ring ran at ~200 kHz whatever VC was (doc/notes fll-vco-ff-floor).
+* A slow edge drives one gate only, starved or regenerative.
+* A divide-by-two for an exact 50 % duty raced on its clock skew and stuck
+* mid-rail; the duty rests on the two ramps' match (open item vco-duty).
+* Parameter ws: starver width in whole 0.42 um fingers (the kit's VT
 * depends on the finger width): ring 1 1.68 (4), ring 2 6.3 (15).
 * Junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (um).
 .subckt vco VDD VSS VC EN CK ws=1.68
 .param nfs={ws/0.42}
-
-* enable
-XEP enb EN  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XEN enb EN  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW VCI EN  VC  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enable inverter
+XEP enb EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VC to the starver and holder gates only while EN (VGS 1.5 V when on)
+XSW VCI EN VC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCL VCI enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* PMOS starver bias: one NMOS starver into a PMOS diode, so both sides of
-* every stage carry the same current
-XBN VP  VCI VSS VSS sky130_fd_pr__nfet_01v8 L=2 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XBP VP  VP  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XBE VP  EN  VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ring: starved inverters n5 -> n1 -> ... -> n5
-* Inverter devices L=0.5: a short pfet_01v8 leaks ~1.5 nA at ff, 70 C,
-* as much as a starver carries there.
-XP1S p1 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XP1  n1 n5  p1  VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1  n1 n5  s1  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1S s1 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=2 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XP2S p2 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XP2  n2 n1  p2  VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2  n2 n1  s2  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2S s2 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=2 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XP3S p3 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XP3  n3 n2  p3  VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3  n3 n2  s3  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3S s3 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=2 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XP4S p4 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XP4  n4 n3  p4  VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4  n4 n3  s4  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4S s4 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=2 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XP5S p5 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=1 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-XP5  n5 n4  p5  VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN5  n5 n4  s5  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN5S s5 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=2 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-
-* EN low: n1 held low, so the ring starts from one known node
-XRE n1 enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ---- restorer: three levels of break-before-make C-elements ----
-* A C-element's pull-down conducts only while both inputs are high and its
-* pull-up only while both are low. Its inputs are two stage delays apart,
-* so no slow edge ever finds both networks on; the later input times the
-* edge, and a starved inverter of that input holds the level between
-* edges without ever opposing it (devices 5 to 8). Each level's edge is
-* ~40x faster than its input's: ~1 us on the ring, ~100 ns, ~3 ns.
-* level 1: c0, ca, cb on n1, n3, n5 (0, 2 and 4 stage delays)
-XCA1 ca1 n1  VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCA2 c0  n4  ca1 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCA3 c0  n4  ca2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCA4 ca2 n1  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCA5 ca5 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=4   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCA6 c0  n1  ca5 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCA7 c0  n1  ca7 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCA8 ca7 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB1 cb1 n3  VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB2 ca  n1  cb1 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB3 ca  n1  cb2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB4 cb2 n3  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB5 cb5 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=4   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB6 ca  n3  cb5 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB7 ca  n3  cb7 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCB8 cb7 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCC1 cc1 n5  VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCC2 cb  n3  cc1 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCC3 cb  n3  cc2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCC4 cc2 n5  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCC5 cc5 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=4   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCC6 cb  n5  cc5 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCC7 cb  n5  cc7 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCC8 cc7 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* level 2: da on ca's edges, db on cb's
-XCD1 cd1 ca  VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCD2 da  c0  cd1 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCD3 da  c0  cd2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCD4 cd2 ca  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCD5 cd5 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=4   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCD6 da  ca  cd5 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCD7 da  ca  cd7 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCD8 cd7 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCE1 ce1 cb  VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCE2 db  ca  ce1 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCE3 db  ca  ce2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCE4 ce2 cb  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCE5 ce5 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=4   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCE6 db  cb  ce5 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCE7 db  cb  ce7 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCE8 ce7 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* level 3: ee on db's edges
-XCF1 cf1 db  VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCF2 ee  da  cf1 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCF3 ee  da  cf2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCF4 cf2 db  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCF5 cf5 VP  VDD VDD sky130_fd_pr__pfet_01v8 L=4   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCF6 ee  db  cf5 VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCF7 ee  db  cf7 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCF8 cf7 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8   W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ---- output: CK = AND(cd, EN), low while EN is low ----
-XO1P cd  ee  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XO1N cd  ee  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XO2A ckb cd  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XO2B ckb EN  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XO2C ckb cd  o2c VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XO2D o2c EN  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XO3P CK  ckb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2   ad=0.58   as=0.58   pd=4.58 ps=4.58
-XO3N CK  ckb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1   ad=0.29   as=0.29   pd=2.58 ps=2.58
-
+* ---- ramp 1, active while QL is high ----
+* starver: fingers of 0.42/8 (long L: output resistance, matching)
+XR1 A1 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
+* No ramp capacitor: A's load is XP1's gate (~3.7 fF), the junctions and the
+* wire, ~8 fF at ws = 1.68. With the long detector the swing dV is ~3x the
+* short one's, so the 9 fF MIM the first core had would cut f and raise the
+* charge per period by the same factor.
+* detector pair and holder (holder at a fixed width: the fire point and the
+* ramp swing do not move with ws)
+* XP1 L=1: off current ~2 pA at ff, 70 C (1.5 nA at L=0.15); fires at
+* VSG ~0.75 V at tt, ~0.8 V at ss, 0 C (VDD 1.62 V), ~0.6 V at ff, 70 C
+XP1 B1 A1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 A1 B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH1 B1 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* held while the latch says ramp 2: A1 to VDD, B1 to VSS. A hold starts
+* only once the latch has decided: HI1 is high only when
+* QL is below ~0.4 V, HI2 only when QLB is (low-threshold inverters below).
+* Until then the fired detector keeps setting the latch. (Holds taken from
+* QL through ordinary inverters switched at the latch's own metastable
+* point, withdrew the set, and left QL and QLB both at 0.86 V, ~30 uA.)
+* XS1 hvt, minimum size: ~7 pA off at ff, 70 C (1.5 nA as a short pfet_01v8),
+* and little channel charge to throw onto A when it lets go (a W=2 L=0.5 hold
+* lifted A ~0.2 V above VDD, a dead time at the start of every ramp)
+XS1 A1 H1B VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1 B1 HI1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- ramp 2, active while QL is low, the same ----
+XR2 A2 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8 W={ws} nf={nfs} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
+XP2 B2 A2 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 A2 B2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH2 B2 VCI VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2 A2 H2B VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2 B2 HI2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- detector outputs to the latch: B through a high-threshold inverter
+* (long weak NMOS against a strong PMOS, trip ~1 V) and an inverter, so the
+* latch sees a fire only after the pair has regenerated: B creeps to ~0.45 V
+* before it does, and a latch fed straight from B began to flip there and
+* flipped back, a glitch on CK. At 0.45 V the long NMOS passes ~pA.
+XB1N B1N B1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1P B1N B1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB1Q B1S B1N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB1R B1S B1N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB2N B2N B2 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB2P B2N B2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB2Q B2S B2N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB2R B2S B2N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- latch: QL = NOR(B1S, QLB), QLB = NOR(B2S, QL); EN low forces QL low ----
+XL1A QL B1S VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1B QL QLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1C L1M B1S VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XL1D QL QLB L1M VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* EN low forces QL low (and so QLB high)
+XL1E QL enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2A QLB B2S VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2B QLB QL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2C L2M B2S VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XL2D QLB QL L2M VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ---- hold signals: low-threshold inverters (strong NMOS, weak PMOS, ~0.4 V) ----
+XH1P HI1 QL VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH1N HI1 QL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XH1Q H1B HI1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XH1R H1B HI1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH2P HI2 QLB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH2N HI2 QLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XH2Q H2B HI2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XH2R H2B HI2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* EN low: ramps at VDD (L=0.5: off current at ff, 70 C), detectors at VSS
+XAE1 A1 EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAE2 A2 EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBE1 B1 enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBE2 B2 enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output buffer: CK = QL through two inverters; CK drives the scr phases,
+* the logic's clock cells and a pin
+XO1P QN QL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XO1N QN QL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO2P CK QN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XO2N CK QN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * estimated wire loads (plain C: wire estimates)
-CW1 n1 VSS 1f
-CW2 n2 VSS 1f
-CW3 n3 VSS 1f
-CW4 n4 VSS 1f
-CW5 n5 VSS 1f
-CWC0 c0 VSS 1f
-CWCA ca VSS 1f
-CWCB cb VSS 1f
-CWDA da VSS 1f
-CWDB db VSS 1f
+CWA1 A1 VSS 2f
+CWA2 A2 VSS 2f
+CWQ QL VSS 2f
 .ends vco

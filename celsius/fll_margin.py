@@ -13,11 +13,10 @@ Small-signal loop, broken at the famp input (v = V_IN- - VREF), at a lock point:
   vco           df  = k_vco * VC                  (Hz/V)
   scr           di  = c_sc * vref * df            (charge per period times df)
   V_IN- node    v   = -di / (s*c_in + g_sc)       g_sc = f_lock * c_sc (the SC resistor)
-  sampling      the scr shares charge `shares` times a period (2 for two
-                capacitors taking turns), so a charge leaves, on average, half
-                a share interval later: exp(-s*T/(2*shares)), T = 1/f_lock
+  sampling      the charge of a period leaves, on average, half a period later:
+                exp(-s*T/2), T = 1/f_lock
 
-  L(s) = gm * Z(s) * k_vco * c_sc * vref * exp(-s*T/(2*shares)) / (s*c_in + g_sc)
+  L(s) = gm * Z(s) * k_vco * c_sc * vref * exp(-s*T/2) / (s*c_in + g_sc)
 
 The phase margin is 180 deg + arg L(j w_c) at every crossing |L(j w_c)| = 1; the
 smallest is reported.
@@ -34,8 +33,8 @@ import sys
 import numpy as np
 
 REQUIRED = ("gm", "a0", "g_rep", "c_out", "c_in", "c_sc", "vref", "k_vco", "f_lock")
-OPTIONAL = {"c_vc": 0.0, "c_rep": 0.0, "shares": 1.0}
-POSITIVE = REQUIRED + ("c_vc", "c_rep", "shares")
+OPTIONAL = {"c_vc": 0.0, "c_rep": 0.0}
+POSITIVE = REQUIRED + ("c_vc", "c_rep")
 
 
 class FigureError(ValueError):
@@ -55,7 +54,7 @@ def filter_impedance(s, p):
 def loop_gain(s, p):
     """Open-loop gain L(s) of the sampled FLL (positive means negative feedback)."""
     g_sc = p["f_lock"] * p["c_sc"]
-    delay = np.exp(-s / (2.0 * p.get("shares", 1.0) * p["f_lock"]))
+    delay = np.exp(-s / (2.0 * p["f_lock"]))
     return (p["gm"] * filter_impedance(s, p) * p["k_vco"] * p["c_sc"] * p["vref"]
             * delay / (s * p["c_in"] + g_sc))
 
@@ -63,7 +62,7 @@ def loop_gain(s, p):
 def phase_margin(p, points=20000):
     """Return (pm_deg, f_c_hz) at the crossing with the smallest margin."""
     check(p)
-    f_hi = p.get("shares", 1.0) * p["f_lock"] / 2.0          # Nyquist of the sampled loop
+    f_hi = p["f_lock"] / 2.0          # Nyquist of the sampled loop
     f = np.logspace(math.log10(f_hi) - 9.0, math.log10(f_hi), points)
     s = 2j * math.pi * f
     mag = np.abs(loop_gain(s, p))
@@ -102,7 +101,7 @@ def check(p):
         v = p.get(k, OPTIONAL.get(k))
         if not isinstance(v, float) or not math.isfinite(v):
             raise FigureError(f"figure {k} is not a finite number")
-        if v < 0.0 or ((k in REQUIRED or k == "shares") and v == 0.0):
+        if v < 0.0 or (k in REQUIRED and v == 0.0):
             raise FigureError(f"figure {k} = {v} out of range (must be > 0)")
 
 

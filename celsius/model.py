@@ -19,15 +19,12 @@ a ratio 0.6 % (tt) to 1.0 % (ss, 0 C) above DC, but the transistor core's
 own pin currents stay within 0.1 % of DC, so the term is printed
 (sawtooth_term_pct) and not applied.
 
-Loop k (cfc), locked. C_IN- (a) is charged by I_k; the scr's two halves
-of C_SC (c/2 each) take turns on IIN, one in each phase of CK (phase 1
-lasts D_k of the period). At each CK edge an empty half joins C_IN-, so
-with k = a/(a + c/2) and the two sampled ends V_A (end of phase 1) and
-V_B (end of phase 2) in units of their mean V_s,
+Loop k (cfc), locked. C_IN- (a) is charged by I_k; in phase 1 (CK high,
+duty D_k) C_SC (c) shares with it and is then emptied, so V(IIN) over one
+period, in units of its sampled value V_s (end of phase 1), is
 
-    V_A = 2 (D + k (1 - D)) / (1 + k)      V_B = 2 (1 - D + k D) / (1 + k)
-    phase 1   w(x) = k V_B + (V_A - k V_B) x        x = t / (D T)
-    phase 2   w(y) = k V_A + (V_B - k V_A) y        y = (t - D T) / ((1 - D) T)
+    phase 1   w(x) = 1 - c/(a + c) * D * (1 - x)        x = t / (D T)
+    phase 2   w(y) = 1 + c/a * (1 - D) * y              y = (t - D T) / ((1 - D) T)
 
 The famp's mean output current is zero at lock: mean over t of
 i_k(V_s w(t) - VREF) = 0, with i_k the famp's DC transfer at the loop's
@@ -37,12 +34,11 @@ charge taken per period is c V_s, so
     f_k     = I_k / (c V_s,k)
     f2/f1   = I2/I1 * V_s,1 / V_s,2
 
-A linear famp gives V_s = VREF / mean(w): f = I/(c VREF) * mean(w), with
-mean(w) = (1 + k)/2 at D = 1/2. mean(w) is symmetric about D = 1/2, so
-the loops' duty mismatch reaches f2/f1 only in second order (a single
-capacitor shared once a period moved f by -0.27 per unit of duty). Each
-ring's lock VC follows from f at two test VCs (the starver's exponential
-law); it places the core's start.
+A linear famp gives V_s = VREF / mean(w): f = I/(c VREF) * mean(w),
+mean(w) = 1 - c/(a + c) D^2/2 + c/a (1 - D)^2/2, so a unit of duty moves
+f by d ln(mean(w))/dD (-0.27 at c/a = 0.31): the loops' duty mismatch
+reaches f2/f1 through it. Each ring's lock VC follows from f at two test
+VCs (the starver's exponential law); it places the core's start.
 
 Count and calibration: code = round(N f2/f1), N = 2^W periods of f1; a
 line through the 10 and 60 C codes gives the temperature (celsius.cal);
@@ -138,36 +134,29 @@ def cgen_terms(table):
 
 # ---- loops ------------------------------------------------------------------
 
-def sample_ends(c, a, duty):
-    """V_A and V_B, the two sampled ends, in units of their mean."""
-    if not (c > 0 and a > 0 and 0 < duty < 1):
-        raise ModelError(f"loop values out of range: C_SC {c}, C_IN- {a}, duty {duty}")
-    k = a / (a + c / 2.0)
-    return (2.0 * (duty + k * (1.0 - duty)) / (1.0 + k),
-            2.0 * (1.0 - duty + k * duty) / (1.0 + k), k)
-
-
 def waveform(c, a, duty, points=2000):
     """V(IIN) / V_s over one period on an even time grid (midpoints)."""
-    end_a, end_b, k = sample_ends(c, a, duty)
+    if not (c > 0 and a > 0 and 0 < duty < 1):
+        raise ModelError(f"loop values out of range: C_SC {c}, C_IN- {a}, duty {duty}")
     t = (np.arange(points) + 0.5) / points
     first = t < duty
     w = np.empty(points)
-    w[first] = k * end_b + (end_a - k * end_b) * t[first] / duty
-    w[~first] = k * end_a + (end_b - k * end_a) * (t[~first] - duty) / (1.0 - duty)
+    w[first] = 1.0 - c / (a + c) * duty * (1.0 - t[first] / duty)
+    w[~first] = 1.0 + c / a * (1.0 - duty) * (t[~first] - duty) / (1.0 - duty)
     return w
 
 
 def mean_to_sample(c, a, duty):
     """mean(w): the mean of V(IIN) over its sampled value."""
-    end_a, end_b, k = sample_ends(c, a, duty)
-    return duty * (k * end_b + end_a) / 2.0 + (1.0 - duty) * (k * end_a + end_b) / 2.0
+    if not (c > 0 and a > 0 and 0 < duty < 1):
+        raise ModelError(f"loop values out of range: C_SC {c}, C_IN- {a}, duty {duty}")
+    return 1.0 - c / (a + c) * duty ** 2 / 2.0 + c / a * (1.0 - duty) ** 2 / 2.0
 
 
-def duty_sensitivity(c, a, duty, step=1e-4):
+def duty_sensitivity(c, a, duty):
     """d ln(mean(w)) / dD: the relative change of f for a unit of duty."""
-    return (math.log(mean_to_sample(c, a, duty + step))
-            - math.log(mean_to_sample(c, a, duty - step))) / (2.0 * step)
+    slope = -c / (a + c) * duty - c / a * (1.0 - duty)
+    return slope / mean_to_sample(c, a, duty)
 
 
 def sampled_level(famp_dv, famp_i, c, a, duty, vref=VREF):

@@ -124,7 +124,10 @@ not build, crashes or prints no result fails.
 
 ``make loops`` runs ``benches/loops.sh``: the analog core alone at tt, each
 loop's lock, rms period-to-period spread and f2/f1 over consecutive windows
-of 64 periods (design review R13). ``make duty`` runs
+of 64 periods (design review R13), and ``benches/scr_charge.sp``: the scr
+alone with IN held at VREF and CK through 1 kohm at 19 and 72 kHz, its
+charge per period against C_SC VREF at each and their ratio, the scr's term
+in f2/f1 (design review R29). ``make duty`` runs
 ``benches/vco_duty.sp`` over 30 mismatch seeds: each ring alone at the VC
 where it locks at tt, CK loaded as in cfc; what reaches f2/f1 is C_SC/C_IN-
 times the difference of the two rings' duties (design review R20).

@@ -23,8 +23,8 @@ loop:
          --IBF2---------------------^
 
 Both loops share VREF, C_SC and the switch sizes, so the charge errors of
-each period cancel in f2/f1 = I2/I1. Ring 2's starvers are 4 times ring
-1's (4 and 1 fingers of 0.42 um), so both loops lock at nearly the same VC
+each period cancel in f2/f1 = I2/I1. Ring 2's starvers are 3.75 times ring
+1's (15 and 4 fingers of 0.42 um), so both loops lock at nearly the same VC
 and the famps' finite gain cancels too (design review R6).
 
 2. Reference (nbias)
@@ -117,56 +117,33 @@ keep the DC gain at or above 55 dB at every corner with ~1 nA in the pair.
 6. Switched-capacitor resistor (scr)
 ------------------------------------
 
-C_SC is split into two equal MIM capacitors, A and B, that take turns on
-IIN. In phase 1 (CK high) A shares charge with IIN and is charged to
-V(IIN) while B is emptied to VSS; in phase 2 (CK low) the roles swap. The
-average current drawn from IIN is f C_SC V_s, with V_s the mean of the two
-sampled ends. The phases do not overlap: p1 = NOR(ckb, ckdb) and p2 =
-NOR(CK, ckd) leave a gap of at least one gate delay at each edge, so IIN
-is never shorted to VSS through a capacitor's two switches.
-
-An empty half-capacitor joins IIN at every CK edge, so V(IIN) steps down
-by VREF C_SC/(2 C_IN- + C_SC) twice a period and ramps back up within each
-half. Both halves of the period then see the same step and ramp, and the
-mean of V(IIN) over the period, which the loop holds at VREF, moves with
-CK's duty D only in second order: with C_IN- = 4 pF, 55 % duty moves f by
-+0.005 % (celsius.duty), where one capacitor shared once a period moved it
-by -0.27 % per 1 % of duty. Charge injection is the same each period in
-both loops and cancels in f2/f1.
+Phase 1 (CK high): C_SC shares charge with IIN and is charged to V(IIN);
+phase 2 (CK low): C_SC is emptied to VSS. The average current drawn from
+IIN is f C_SC V(IIN). The phases do not overlap: p1 = NOR(ckb, ckdb) and
+p2 = NOR(CK, ckd) leave a gap of at least one gate delay at each edge.
+Charge injection is the same each period in both loops and cancels in
+f2/f1.
 
 7. Oscillator (vco)
 -------------------
 
-A ring of five current-starved inverters (n1 to n5). Each stage is starved
-on both sides: an NMOS starver from VC and a PMOS starver whose gate VP
-comes from one more NMOS starver into a PMOS diode, so the pull-up and
-pull-down currents are equal. Between its rails a stage's input must pass
-the far end of its swing before the output moves (both starvers carry the
-same current while the input is mid-rail), so each node swings from rail to
-rail at I_s/C before the next stage turns and
+A current-controlled two-ramp relaxation oscillator. Two ramp nodes take
+turns under a NOR latch (QL, QLB). While QL is high, A1 is discharged by its
+starver (gate VC) at I_s; A2 is held at VDD and B2 at VSS. A regenerative
+detector watches A1: PMOS XP1 (gate A1) against the holder XH1 (gate VC) on
+node B1. When XP1's current passes the holder's, B1 rises, XN1 pulls A1
+down, XP1 turns on harder, and the pair fires; B1 sets the latch. The idle
+ramp is held for a whole half-period, so nothing depends on a pulse width:
 
 .. math::
 
-   f_{CK} pprox rac{I_s}{5\,C_n V_{DD}}, \qquad I_s \propto e^{V_C/(n U_T)}.
+   f_{CK} = \frac{I_s}{2 C_A \Delta V}, \qquad \Delta V = V_{SG}(I_h) \approx 0.6\text{--}0.8\ \mathrm{V}.
 
-Ring 2's starvers are four fingers to ring 1's one, so both rings lock near
-one VC (~0.37 V at tt).
-
-The ring nodes' edges take ~10 us. They reach CK through three levels of
-C-elements. A C-element's pull-down conducts only while both inputs are
-high and its pull-up only while both are low; its two inputs are taken two
-stage delays apart, so a slow edge never finds both networks on, and the
-later input times the output edge. Each level's edge is ~40 times faster
-than its input's: ~1 us (c0, ca, cb on n1, n3, n5), ~100 ns (da, db), a
-few ns (ee). A starved inverter of the timing input holds each C-element's
-output between its edges and never opposes a transition. CK leaves through
-an inverter and NAND(cd, EN), so it is low while EN is low, with sub-ns
-edges. Every slow node therefore drives only starved or break-before-make
-stages (design review R7, R14).
-
-CK's duty is set by the ring's symmetry (49-50 % at tt, bench vco_duty),
-and it reaches f2/f1 only in second order through the two-capacitor scr
-(design review R20, R33).
+CK's duty is set by the match of the two ramps (50 % nominal); the switched
+capacitor's charge per period depends on it through the ripple on IIN
+(open item vco-duty). Each slow node drives one gate only, starved or
+regenerative, and B reaches the latch through a high-threshold inverter, so
+QL, QLB and CK have ns edges (design review R7).
 
 8. Conversion logic
 -------------------

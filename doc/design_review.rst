@@ -4,8 +4,10 @@ Design review
 The plan (architecture rev. A) was reviewed before any design work by
 reviewers who had only the specification and the plan; rev. B carries the
 fixes. A second review of rev. B, also by reading alone, raised three more
-cases (S1..S3). A review of the first whole circuit (rev. C, R11..R22) is
-entered here row by row with what is built of each. This table keeps each failing case, its severity, the fix or
+cases (S1..S3). A review of the first whole circuit (rev. C, R11..R22) and
+one of the drawn core at three corners (rev. D, R23..R33) are entered here
+row by row with what is built of each. This table keeps each failing case,
+its severity, the fix or
 the reason for none, and the bench and row of ``signoff/celsius.toml`` that
 covers it. "Bench" names a deck under ``benches/``; "row" a row of the
 locked limits. Whether a covering row is met today is in ``signoff/pending``
@@ -270,3 +272,53 @@ and in the README's table of results, not here.
        fall at each CK edge under trtol 0.03 (doc/notes
        convert-cpu-trials).
      - README's CPU table from the CI run.
+   * - R23, R24, R25, R28, R30, R31, R32
+     - blocker and serious
+     - The rev. C current generator's follower current spans 57x over the
+       corners (I1 settles 4.7 ms after EN at tt, 7.5 ms at ss_cold); nbias
+       does not start on 7 of 30 seeds; the well ladder's pole; the drawn
+       cell's 0.28 mm^2.
+     - Not built: the rev. D current generator, nbias's start-up over
+       mismatch and the compact layout. The rows they block stay in
+       signoff/pending.
+     - bench startup: row startup; bench cgen_dc: rows vd1, vd1_mismatch;
+       bench cgen_loop: row cgen_stability; signoff/cgen.toml.
+   * - R26, R33
+     - serious
+     - CK's duty rests on the two-ramp core's ramps (sigma 0.98 % and
+       0.49 % over 30 seeds, f2/f1 moved by -0.97 to +0.85 %); a toggle
+       after a ring at 2f does not give 50 % in lock, because the
+       proportional path steps VC once a period.
+     - Built in development only (commit e9d835b): the five-stage starved
+       ring and a scr of two halves of C_SC taking turns at each CK edge,
+       which makes the duty's effect second order (make duty with the
+       ring: -0.0135 to +0.0069 % over 30 seeds). Not adopted: the two
+       halves make the ratio four times more sensitive to the loops'
+       unequal IIN capacitance (R29; code -3.08 counts at tt), and the ring
+       saves no CPU (R27). Open items vco-duty and vco-ring (doc/notes
+       fll-vco-ring-second).
+     - make duty; bench convert: row code.
+   * - R27
+     - blocker
+     - trtol 0.03, forced by the relaxation core's regenerative fire, makes
+       convert take 75-89 CPU minutes a corner and CI over 100 minutes.
+     - Tried in development (commit e9d835b): with the ring, trtol 0.05 is
+       the loosest value that keeps f2/f1 within 0.02 % of a run at 0.03
+       (0.3 holds the spread but moves f2/f1 by 0.085 %; doc/notes
+       fll-ring-trtol), and a conversion at tt still took 77.8 CPU minutes
+       (11.6 a simulated ms, ~21 at ff_hot): the cost is the time points at
+       each CK edge times the whole circuit's devices (doc/notes
+       convert-cpu-ring). Not met: open item ci-time.
+     - README's CPU table from the CI run; make loops.
+   * - R29
+     - serious
+     - The transistor loops read f2/f1 0.27-0.36 % above the core's own
+       I2/I1 for a reason not found.
+     - Found (doc/notes fll-loop-ratio-terms): loop 1's IIN carries cgen's
+       extracted I1OUT wiring (1.08 pF, against 0.04 pF on I2OUT), and the
+       ratio of the mean of V(IIN) to its sampled value, on which f rests,
+       falls by 0.41 % per pF with one C_SC shared once a period. The scr's
+       charge per period at the two lock frequencies differs by +0.0003 %
+       (bench scr_charge). Not cured or carried by the model yet (open
+       item model_agreement).
+     - bench model: row model_agreement; make loops (bench scr_charge).

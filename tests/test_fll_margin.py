@@ -141,21 +141,3 @@ def test_bad_input_fails(tmp_path, capsys, text):
 
 def test_missing_file_fails(tmp_path):
     assert fll_margin.main([str(tmp_path / "none.txt")]) != 0
-
-
-def test_two_shares_halve_the_delay():
-    # two capacitors taking turns: the charge leaves a quarter period later
-    p = single_pole_loop(f_lock=12e3, c_in=2e-12, k_vco=3e5)
-    pm_one, fc = fll_margin.phase_margin(p)
-    p["shares"] = 2.0
-    pm_two, fc_two = fll_margin.phase_margin(p)
-    assert fc_two == pytest.approx(fc, rel=1e-3)
-    quarter = math.degrees(2 * math.pi * fc / (4 * p["f_lock"]))
-    assert pm_two - pm_one == pytest.approx(quarter, abs=0.1)
-
-
-def test_zero_shares_fail():
-    p = single_pole_loop()
-    p["shares"] = 0.0
-    with pytest.raises(fll_margin.FigureError):
-        fll_margin.phase_margin(p)

@@ -96,30 +96,19 @@ def test_code_quantises_the_count():
 # ---- the loop ---------------------------------------------------------------
 
 def test_mean_to_sample_by_hand():
-    # c/2 = 0.625, a = 2: k = 2/2.625 = 0.761905, D = 0.5: both ends 1,
-    # each phase from k to 1, mean (1 + k)/2 = 0.880952
-    assert model.mean_to_sample(1.25, 2.0, 0.5) == pytest.approx(0.880952, rel=1e-6)
-    # symmetric about D = 0.5: no first-order slope
+    # c/a = 0.625, c/(a + c) = 0.384615, D = 0.5:
+    # 1 - 0.384615 * 0.125 + 0.625 * 0.125 = 1 - 0.048077 + 0.078125 = 1.030048
+    assert model.mean_to_sample(1.25, 2.0, 0.5) == pytest.approx(1.030048, rel=1e-6)
+    # slope in D: -c/(a + c) D - c/a (1 - D) = -0.192308 - 0.3125 = -0.504808
     step = model.mean_to_sample(1.25, 2.0, 0.51) - model.mean_to_sample(1.25, 2.0, 0.49)
-    assert abs(step) < 1e-9
-
-
-def test_unequal_phases_by_hand():
-    # D = 0.6, k = 0.761905: V_A = 2 (0.6 + 0.304762)/1.761905 = 1.027027,
-    # V_B = 2 (0.4 + 0.457143)/1.761905 = 0.972973;
-    # mean = 0.6 (0.741313 + 1.027027)/2 + 0.4 (0.782497 + 0.972973)/2 = 0.881596
-    end_a, end_b, _ = model.sample_ends(1.25, 2.0, 0.6)
-    assert end_a == pytest.approx(1.027027, rel=1e-5)
-    assert end_b == pytest.approx(0.972973, rel=1e-5)
-    assert model.mean_to_sample(1.25, 2.0, 0.6) == pytest.approx(0.881596, rel=1e-5)
+    assert step / 0.02 == pytest.approx(-0.504808, rel=1e-3)
 
 
 def test_waveform_mean_matches_the_closed_form():
     for duty in (0.3, 0.5, 0.62):
         w = model.waveform(1.25, 4.0, duty, points=20000)
         assert np.mean(w) == pytest.approx(model.mean_to_sample(1.25, 4.0, duty), rel=1e-6)
-        end_a, end_b, _ = model.sample_ends(1.25, 4.0, duty)
-        assert w.max() == pytest.approx(max(end_a, end_b), rel=1e-3)
+        assert w.max() == pytest.approx(1.0 + 1.25 / 4.0 * (1.0 - duty), rel=1e-3)
 
 
 def test_linear_famp_gives_vref_over_the_mean():
@@ -258,10 +247,6 @@ def test_agreement_sign():
 
 
 def test_duty_sensitivity_by_hand():
-    # zero at D = 0.5; at D = 0.6 (k = 0.864865 for c = 1.25, a = 4) the
-    # difference quotient of ln(mean) over +-0.01 is the slope
-    assert abs(model.duty_sensitivity(1.25, 4.0, 0.5)) < 1e-9
-    quotient = (math.log(model.mean_to_sample(1.25, 4.0, 0.61))
-                - math.log(model.mean_to_sample(1.25, 4.0, 0.59))) / 0.02
-    assert model.duty_sensitivity(1.25, 4.0, 0.6) == pytest.approx(quotient, rel=1e-3)
-    assert model.duty_sensitivity(1.25, 4.0, 0.6) > 0 > model.duty_sensitivity(1.25, 4.0, 0.4)
+    # c/a = 0.3125, c/(a + c) = 0.238095, D = 0.5: slope -0.119048 - 0.15625
+    # = -0.275298; mean 1 - 0.029762 + 0.039063 = 1.009301; -0.272762 per unit
+    assert model.duty_sensitivity(1.25, 4.0, 0.5) == pytest.approx(-0.272762, rel=1e-5)

@@ -31,11 +31,10 @@ the time points (3.0x fewer points from 0.03 to 0.3 for 1.5x less CPU):
 each ring node's transition and each C-element's edge costs Newton
 iterations whatever the step, 4.8 iterations a point at 0.3 and 3.3 at 0.03.
 
-**Fix.** trtol 0.05 in every transient bench that runs the vco (convert,
-line, loops, fll_blocks, model_vco, model_core): the loosest value that
-keeps f2/f1 within 0.02 % of trtol 0.03. `make loops` repeats the
-comparison on the analog core (nbias, cgen, both loops) and prints
-f2f1_trtol_diff_pct.
+**Fix.** With the ring, trtol 0.05 would be the loosest value that keeps
+f2/f1 within 0.02 % of trtol 0.03. The ring is not adopted (doc/notes
+convert-cpu-ring): the benches keep the two-ramp core and the trtol 0.03
+that its fire needs (doc/notes fll-solver-trtol).
 
 The same 2 ms give the loops' own ratio error with ideal currents:
 f2/f1 reads +0.08 to +0.11 % above I2/I1 = 4 over trtol 0.01-0.05

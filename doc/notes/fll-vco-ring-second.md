@@ -1,8 +1,12 @@
 # vco: the starved ring, second attempt
 
 The first ring (doc/notes fll-vco-ring) had three stages and a
-threshold-based output stage. This one has five stages starved on both
-sides and a restorer of C-elements. Each failure met on the way, from
+threshold-based output stage. This one (development commit e9d835b) has
+five stages starved on both sides and a restorer of C-elements. It works,
+but it is not adopted: it costs the whole circuit as much CPU time as the
+two-ramp core (doc/notes convert-cpu-ring), and the two-capacitor scr
+built with it exposed the loops' unequal IIN capacitance (doc/notes
+fll-loop-ratio-terms). Each failure met on the way, from
 development runs of the vco alone (two rings, VC from the bench, tt,
 `signoff sim` on a scratch configuration):
 
