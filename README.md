@@ -50,6 +50,23 @@ and the CK periods varied by 1-4 % from one period to the next; with 0.03
 they vary by less than 0.1 % (doc/notes, fll-solver-trtol). It costs about
 eight times the CPU time per simulated millisecond of the analog core.
 
+The specification's current-starved ring was built and run in development
+(commit e9d835b; doc/notes fll-vco-ring-second) with a switched capacitor
+of two halves that take turns at each CK edge, so that CK's duty reaches
+f2/f1 only in second order. It is not adopted. At the loosest truncation
+control that keeps f2/f1 within 0.02 % of trtol 0.03 (0.05), a conversion
+still took 77.8 CPU minutes at tt (doc/notes fll-ring-trtol,
+convert-cpu-ring), and the two halves made the ratio four times more
+sensitive to a difference found between the loops: loop 1's IIN carries
+cgen's extracted I1OUT wiring, 1.08 pF against 0.04 pF on I2OUT, which is
+also the cause of the loops' ratio term of +0.27 to +0.36 % (design review
+R29; doc/notes fll-loop-ratio-terms).
+
+The CI run of c4c8c53 (`.ci/run` on a clean clone with an empty HOME, 8
+cores, the same circuits as 618a99c) exited 0 in 99.9 minutes: cgen
+SIGNOFF PASS, celsius SIGNOFF OPEN with 16 of 23 spec items passed. The
+results below are still those of 618a99c.
+
 ## Results
 
 The figures below are from the CI run of 618a99c (`.ci/run` on a clean
@@ -167,6 +184,7 @@ Outside CI: `make layout` (the drawn cgen to build/layout, with
 `make layout-png` for its picture), `make signoff-cgen` (its own sign-off),
 `make flow` (the logic's flow alone, into build/flow), `make datasheet`
 (the datasheet's plots from a sign-off run: `RUN=` its folder, `RUN_NAME=`
-its name), `make loops` (both loops' spread at tt), `make duty` (both rings' duty over
+its name), `make loops` (both loops' spread at tt, and the scr's charge
+per period at both lock frequencies), `make duty` (both rings' duty over
 30 mismatch seeds) and `make crossings` (each block's shortest bench at the
 crossings of the ranges), all on `benches/extra.toml` or `signoff/cgen.toml`.
