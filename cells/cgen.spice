@@ -31,11 +31,6 @@ XMR1   R1    IR    VDD   VDD   sky130_fd_pr__pfet_01v8    W=2 L=8 ad=0.58 as=0.5
 XMC1   G1    PCAS  R1    VDD   sky130_fd_pr__pfet_01v8    W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2   R2    IR    VDD   VDD   sky130_fd_pr__pfet_01v8    W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC2   I2OUT PCAS  R2    VDD   sky130_fd_pr__pfet_01v8    W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* C_M: I2OUT's match of the 1.10 pF that the dummy wells and wiring put on
-* I1OUT (extracted; 0.94 pF here and 0.16 pF of wiring). Each loop's f
-* rests on the capacitance of its IIN node, -0.41 % a pF (design review
-* R29); bottom plate at VDD like the wells' deep n-well.
-XCM    I2OUT VDD   sky130_fd_pr__cap_mim_m3_1 W=21.5 L=21.5
 * Cascode gate ~1.3 V below VDD: two PMOS diodes at 1 nA
 XMP1   PC1   PC1   VDD   VDD   sky130_fd_pr__pfet_01v8    W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP2   PCAS  PCAS  PC1   PC1   sky130_fd_pr__pfet_01v8    W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58

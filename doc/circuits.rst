@@ -124,13 +124,6 @@ p2 = NOR(CK, ckd) leave a gap of at least one gate delay at each edge.
 Charge injection is the same each period in both loops and cancels in
 f2/f1.
 
-The loop holds the mean of V(IIN) over a period at VREF, while the charge
-taken per period is C_SC times the sampled V(IIN). Their ratio, and with it
-f, rests on the whole capacitance of the IIN node: -0.41 % a pF near 5 pF
-(design review R29). cgen's I1OUT carries 1.10 pF of dummy wells and wiring
-(extracted), so I2OUT carries C_M, a MIM that brings it to 1.10 pF as well,
-and both IIN nodes match.
-
 7. Oscillator (vco)
 -------------------
 

@@ -295,8 +295,14 @@ and in the README's table of results, not here.
        ring: -0.0135 to +0.0069 % over 30 seeds). Not adopted: the two
        halves make the ratio four times more sensitive to the loops'
        unequal IIN capacitance (R29; code -3.08 counts at tt), and the ring
-       saves no CPU (R27). Open items vco-duty and vco-ring (doc/notes
-       fll-vco-ring-second).
+       saves no CPU (R27). With the IIN capacitance matched (C_M, R29) the
+       two halves were tried again with the two-ramp core (development):
+       make duty gave
+       -0.00092 to +0.00016 % over 30 seeds, but the extra sharing transient
+       at each CK edge made the model's core at tt about 15 % slower, past
+       its 840 s CPU bound at 0.81 of its 0.95 ms, so they are not adopted
+       while CI has no time to spare. Open items vco-duty and vco-ring (doc/notes
+       fll-vco-ring-second, scr-two-halves-cpu).
      - make duty; bench convert: row code.
    * - R27
      - blocker
@@ -319,6 +325,13 @@ and in the README's table of results, not here.
        ratio of the mean of V(IIN) to its sampled value, on which f rests,
        falls by 0.41 % per pF with one C_SC shared once a period. The scr's
        charge per period at the two lock frequencies differs by +0.0003 %
-       (bench scr_charge). Not cured or carried by the model yet (open
-       item model_agreement).
+       (bench scr_charge). Built in development (commit 6bb39b9): C_M, a
+       drawn MIM on cgen's I2OUT that brings it to I1OUT's 1.10 pF
+       (extracted: 1.099 against 1.101 pF). The core's f2/f1 then stood
+       -0.018 to +0.114 % from its own I2/I1, and the model agreed with it
+       within -0.073 and -0.079 % at tt and ss_cold (CI run of 887ca9e)
+       and -0.172 % at ff_hot (CI run of 6bb39b9). Not adopted: the
+       whole-circuit runs took 20-40 % longer and CI 130.3 minutes,
+       probably through C_M's couplings to IBC and I1OUT (doc/notes
+       cgen-cm-cpu); open item model_agreement.
      - bench model: row model_agreement; make loops (bench scr_charge).

@@ -50,7 +50,6 @@ set ota_split    2      ;# units a pair or shift is cut into (ABBA)
 set cc_side      68     ;# MIM C_C
 set cbk_side     5      ;# MIM C_BOK
 set cpb_side     66     ;# MIM C_PB
-set cm_side      21.5   ;# MIM C_M, I2OUT's match of I1OUT
 
 # Drawing pitches (um).
 set gap          1.5    ;# between device outlines in a row
@@ -203,7 +202,7 @@ proc well_cell {from} {
 
 proc mim_cell {side} {
     global cells
-    set name "mim_[string map {. p} $side]"
+    set name "mim_$side"
     if {[info exists cells($name)]} { return $name }
     load $name
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
@@ -527,8 +526,7 @@ lappend logic_items [list mos $bk1 {BOK IBC VDD VDD}] [list mos $nb {BOK NB VSS 
     [list mos $gp {HOLDB HOLD VDD VDD}] [list mos $gn {HOLDB HOLD VSS VSS}]
 
 # MIM capacitors, top plate first.
-set mims [list [list [mim_cell $cc_side] PREP PG] [list [mim_cell $cpb_side] PB IBC] [list [mim_cell $cbk_side] BOK VSS] \
-    [list [mim_cell $cm_side] I2OUT VDD]]
+set mims [list [list [mim_cell $cc_side] PREP PG] [list [mim_cell $cpb_side] PB IBC] [list [mim_cell $cbk_side] BOK VSS]]
 
 
 # --------------------------------------------------------------------------

@@ -53,19 +53,31 @@ eight times the CPU time per simulated millisecond of the analog core.
 The specification's current-starved ring was built and run in development
 (commit e9d835b; doc/notes fll-vco-ring-second) with a switched capacitor
 of two halves that take turns at each CK edge, so that CK's duty reaches
-f2/f1 only in second order. It is not adopted. At the loosest truncation
+f2/f1 only in second order. Neither is adopted. At the loosest truncation
 control that keeps f2/f1 within 0.02 % of trtol 0.03 (0.05), a conversion
-still took 77.8 CPU minutes at tt (doc/notes fll-ring-trtol,
-convert-cpu-ring), and the two halves made the ratio four times more
-sensitive to a difference found between the loops: loop 1's IIN carries
-cgen's extracted I1OUT wiring, 1.08 pF against 0.04 pF on I2OUT, which is
-also the cause of the loops' ratio term of +0.27 to +0.36 % (design review
-R29; doc/notes fll-loop-ratio-terms).
+with the ring still took 77.8 CPU minutes at tt (doc/notes fll-ring-trtol,
+convert-cpu-ring). With the two-ramp core the two halves moved f2/f1 by
+-0.00092 to +0.00016 % over 30 duty seeds, but their second sharing
+transient a period made the transistor core about 15 % slower a simulated
+ms, past the model bench's CPU bound (doc/notes scr-two-halves-cpu), and
+CI has no time to spare.
 
-The CI run of c4c8c53 (`.ci/run` on a clean clone with an empty HOME, 8
-cores, the same circuits as 618a99c) exited 0 in 99.9 minutes: cgen
-SIGNOFF PASS, celsius SIGNOFF OPEN with 16 of 23 spec items passed. The
-results below are still those of 618a99c.
+The loops' ratio term of +0.27 to +0.36 % (design review R29) comes from
+loop 1's IIN, which carries cgen's extracted dummy wells and wiring on
+I1OUT, 1.08 pF against 0.04 pF on I2OUT (doc/notes fll-loop-ratio-terms).
+A drawn MIM on I2OUT that matches it (C_M, development commit 6bb39b9)
+cured it: the model agreed with the transistor core within -0.073 and
+-0.079 % at tt and ss_cold (CI run of 887ca9e) and -0.172 % at ff_hot (CI
+run of 6bb39b9, stopped after its model bench), and the code at tt missed
+by -0.38 counts. It is not adopted, because every whole-circuit run took
+20-40 % longer with it: `.ci/run` of 887ca9e took 130.3 minutes, past
+CI's 120, and ended SIGNOFF FAIL when the model's core at ff_hot passed
+its CPU bound (doc/notes cgen-cm-cpu). The extracted C_M couples I2OUT's
+sawtooth into cgen's bias node IBC and into I1OUT.
+
+The landed circuits are those of 6bbd878, whose CI run passed (SIGNOFF OPEN
+for celsius, PASS for cgen). The results below are still those of 618a99c,
+which has the same circuits.
 
 ## Results
 

@@ -33,9 +33,22 @@ single capacitor and +0.011 % with the two halves (the switches' 0.5 pA
 off current, which the halves see twice a period); the rings' lock VCs
 5 mV apart with a famp gain of 1530, ~0.003 %.
 
-**Fix.** Not made yet. Either the capacitance on both loops' IIN is made
-equal (I1OUT's wiring shortened in the compact cgen layout, design review
-R28, or matched on I2OUT), or C_IN- is raised until 1 pF no longer
-matters (the loop's crossover and C_OUT then scale with it, R20); the
-model can carry the term meanwhile. The two-capacitor scr, which makes the
-duty's effect second order, waits for it (open item vco-duty).
+**Fix.** Built in development and not adopted (commit 6bb39b9): cgen
+carried C_M, a MIM of 21.5 um square drawn over the dummy-well row, from
+I2OUT to VDD, so that the extracted I2OUT carried 1.099 pF against
+I1OUT's 1.101 pF. The bench model on the extracted cell (CI runs of
+887ca9e and, at ff_hot, 6bb39b9) then gave:
+
+| corner | core's f2/f1 against its own I2/I1 | model against the core (row model_agreement) |
+|---|---|---|
+| tt | +0.092 % (without C_M +0.29 %) | -0.073 % (without -0.351 %) |
+| ss_cold | -0.018 % (+0.27 %) | -0.079 % (-0.386 %) |
+| ff_hot | +0.114 % (+0.36 %) | -0.172 % (refused, core not steady) |
+
+So the term is this capacitance. The whole-circuit runs took 20-37 %
+longer with C_M (doc/notes cgen-cm-cpu), so the landed cgen has none and
+the row stays open. The MIM's own capacitance follows the kit's cap
+corners (+-11 %), the extracted well and wiring capacitance does not: at
+ss_cold and ff_hot the two nodes then differ by about 0.1 pF, 0.04 % of
+f2/f1 with one C_SC, and 0.16 % with the two-capacitor scr (doc/notes
+scr-two-halves-cpu).

@@ -23,5 +23,11 @@ charged C_IN- by ~70 mV with nothing sampled, and loop 1 then took over
 core's operating point with `.ic` does not converge with KLU, so that deck
 runs without it.
 
-**Next.** A bench of the scr alone at the lock frequency: the charge per
-period against C_SC V_s. Row model_agreement stays open.
+**Found.** The rest is loop 1's extra capacitance on IIN, the dummy wells
+and wiring of cgen's I1OUT (doc/notes fll-loop-ratio-terms). With a MIM on
+I2OUT that matches it (development commit 6bb39b9) the model agreed with
+the core within -0.073 and -0.079 % at tt and ss_cold (CI run of 887ca9e)
+and -0.172 % at ff_hot (CI run of 6bb39b9, where the core at ff_hot held
+its f2/f1 within its window; in 887ca9e it passed its CPU bound).
+That MIM is not adopted yet (doc/notes cgen-cm-cpu), so row
+model_agreement stays open.
