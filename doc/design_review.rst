@@ -297,12 +297,13 @@ and in the README's table of results, not here.
        unequal IIN capacitance (R29; code -3.08 counts at tt), and the ring
        saves no CPU (R27). With the IIN capacitance matched (C_M, R29) the
        two halves were tried again with the two-ramp core (development):
-       make duty gave
-       -0.00092 to +0.00016 % over 30 seeds, but the extra sharing transient
-       at each CK edge made the model's core at tt about 15 % slower, past
-       its 840 s CPU bound at 0.81 of its 0.95 ms, so they are not adopted
-       while CI has no time to spare. Open items vco-duty and vco-ring (doc/notes
-       fll-vco-ring-second, scr-two-halves-cpu).
+       make duty put the 30 seeds' duties at -0.00092 to +0.00016 % on
+       f2/f1 by the halves' charge law, but the extra
+       sharing transient at each CK edge made the model's core at tt about
+       15 % slower, past its 840 s CPU bound at 0.81 of its 0.95 ms, so
+       they are not adopted while CI has no time to spare. Open items
+       vco-duty and vco-ring (doc/notes fll-vco-ring-second,
+       scr-two-halves-cpu).
      - make duty; bench convert: row code.
    * - R27
      - blocker

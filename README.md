@@ -56,8 +56,9 @@ of two halves that take turns at each CK edge, so that CK's duty reaches
 f2/f1 only in second order. Neither is adopted. At the loosest truncation
 control that keeps f2/f1 within 0.02 % of trtol 0.03 (0.05), a conversion
 with the ring still took 77.8 CPU minutes at tt (doc/notes fll-ring-trtol,
-convert-cpu-ring). With the two-ramp core the two halves moved f2/f1 by
--0.00092 to +0.00016 % over 30 duty seeds, but their second sharing
+convert-cpu-ring). With the two-ramp core the two halves put the 30 seeds' duties at
+-0.00092 to +0.00016 % on f2/f1 (by their charge law, from the simulated
+duties), but their second sharing
 transient a period made the transistor core about 15 % slower a simulated
 ms, past the model bench's CPU bound (doc/notes scr-two-halves-cpu), and
 CI has no time to spare.

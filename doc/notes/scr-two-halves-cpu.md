@@ -7,7 +7,7 @@ Development runs at tt, up to eight runs on the 8-core machine at once:
 
 | run | result |
 |---|---|
-| make duty (bench vco_duty, 30 seeds, schematic vco and scr) | duty 47.8-52.0 % (ring 1) and 48.9-51.0 % (ring 2); f2/f1 moved by -0.00092 to +0.00016 % through the two halves (celsius.duty), against 0.05 % |
+| make duty (bench vco_duty, 30 seeds, schematic vco and scr) | duty 47.8-52.0 % (ring 1) and 48.9-51.0 % (ring 2); the two halves' charge law (celsius.duty) puts the effect of those duties on f2/f1 at -0.00092 to +0.00016 %, against 0.05 %; f2/f1 itself was not simulated over the seeds |
 | bench model, core at tt (extracted cgen) | stopped by its 840 s CPU bound at 0.81 of its 0.95 ms; with one C_SC the same core reached 0.81 ms in 732 s (CI run of 887ca9e, wall time with eight runs on eight cores) |
 | bench model, core at ss_cold | refused: f2/f1 moved 0.24 % between the halves of its window (its start points are those of one C_SC) |
 
