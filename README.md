@@ -51,17 +51,16 @@ they vary by less than 0.1 % (doc/notes, fll-solver-trtol). It costs about
 eight times the CPU time per simulated millisecond of the analog core.
 
 The specification's current-starved ring was built and run in development
-(commit e9d835b; doc/notes fll-vco-ring-second) with a switched capacitor
-of two halves that take turns at each CK edge, so that CK's duty reaches
-f2/f1 only in second order. Neither is adopted. At the loosest truncation
-control that keeps f2/f1 within 0.02 % of trtol 0.03 (0.05), a conversion
-with the ring still took 77.8 CPU minutes at tt (doc/notes fll-ring-trtol,
-convert-cpu-ring). With the two-ramp core the two halves put the 30 seeds' duties at
+(commit e9d835b; doc/notes fll-vco-ring-second) with a switched capacitor of
+two halves that take turns at each CK edge, so that CK's duty reaches f2/f1
+only in second order. Neither is adopted. At the loosest truncation control
+that keeps f2/f1 within 0.02 % of trtol 0.03 (0.05), a conversion with the
+ring still took 77.8 CPU minutes at tt (doc/notes fll-ring-trtol, convert-
+cpu-ring). With the two-ramp core the two halves put the 30 seeds' duties at
 -0.00092 to +0.00016 % on f2/f1 (by their charge law, from the simulated
-duties), but their second sharing
-transient a period made the transistor core about 15 % slower a simulated
-ms, past the model bench's CPU bound (doc/notes scr-two-halves-cpu), and
-CI has no time to spare.
+duties), but their second sharing transient a period made the transistor
+core about 15 % slower a simulated ms, past the model bench's CPU bound
+(doc/notes scr-two-halves-cpu), and CI has no time to spare.
 
 The loops' ratio term of +0.27 to +0.36 % (design review R29) comes from
 loop 1's IIN, which carries cgen's extracted dummy wells and wiring on
