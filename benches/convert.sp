@@ -49,39 +49,52 @@ Xfll1 vdd 0 vref i1 en ibf1 ck1 cfc ws=1.68
 Xfll2 vdd 0 vref i2 en ibf2 ck2 cfc ws=6.3
 .probe I(Xgen,7) I(Xgen,8)
 
-* ---- transistor loads on CK1 and CK2: the cells that take them in the
-* synthesised logic (CK1: two dfrtp_1 CLK, one dlxtn_1 GATE_N, two and2_0 A;
-* CK2: one dfrtp_1 CLK, one dlxtn_1 GATE_N, two and2_0 A), on the IP's
-* supply, their other inputs tied as during a conversion. One cell of each
-* kind on each clock is the kit's whole netlist; the second dfrtp_1 on CK1
-* and the and2_0 whose B is low are the devices of their clock pin only
-* (the dfrtp_1's first clock inverter, the and2_0's A gates): those three
-* whole cells cost a quarter of the run's CPU time (doc/notes
+* ---- transistor loads on CK1 and CK2: the clock pins of the cells that
+* take them in the synthesised logic (CK1: two dfrtp_1 CLK, one dlxtn_1
+* GATE_N, two and2_0 A; CK2: one dfrtp_1 CLK, one dlxtn_1 GATE_N, two and2_0
+* A), on the IP's supply: each pin's own devices from the kit's netlist
+* with an estimate of what their output drives inside the cell. The cells'
+* internal energy on CK1 and CK2 comes from the kit's Liberty with the rest
+* of the logic's. Whole cells here made every CK edge a dozen internal edges
+* more: 13 % more CPU time a Newton iteration at tt (doc/notes
 * convert-cpu-profile).
-Xl1a ck1 vss vdd vss vss vdd vdd ql1a sky130_fd_sc_hd__dfrtp_1
-Xl1c vdd ck1 vss vss vdd vdd ql1c sky130_fd_sc_hd__dlxtn_1
-Xl1d ck1 vdd vss vss vdd vdd gl1 sky130_fd_sc_hd__and2_0
-Xl2a ck2 vdd vdd vss vss vdd vdd ql2a sky130_fd_sc_hd__dfrtp_1
-Xl2c vdd ck2 vss vss vdd vdd ql2c sky130_fd_sc_hd__dlxtn_1
-Xl2d ck2 vdd vss vss vdd vdd gl2 sky130_fd_sc_hd__and2_0
 Vss vss 0 0
 
-* clock pins of the second dfrtp_1 (CK1) and of the and2_0 with B low
-XP1bn nk1b ck1 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1bp nk1b ck1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* dfrtp_1 CLK: first clock inverter (X17, X18), which drives six gates
+XD1an kd1a ck1 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1ap kd1a ck1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XD1bn kd1b ck1 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1bp kd1b ck1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XD2an kd2a ck2 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD2ap kd2a ck2 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+CD1a  kd1a 0 5f
+CD1b  kd1b 0 5f
+CD2a  kd2a 0 5f
+
+* dlxtn_1 GATE_N: first inverter (X12, X13), which drives four gates
+XL1n  kl1 ck1 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1p  kl1 ck1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XL2n  kl2 ck2 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2p  kl2 ck2 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+CL1   kl1 0 3f
+CL2   kl2 0 3f
+
+* and2_0 A with B high (the clock gate open): X2 on X1, X4; the NAND node
+* drives the output stage's two gates
+XA1n  ka1 ck1 sa1 vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA1b  sa1 vdd vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA1p  ka1 ck1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA2n  ka2 ck2 sa2 vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA2b  sa2 vdd vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA2p  ka2 ck2 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CA1   ka1 0 2f
+CA2   ka2 0 2f
+
+* and2_0 A with B low (the clock gate shut): the A gates alone
 XP1en vss  ck1 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP1ep vdd  ck1 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2en vss  ck2 vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2ep vdd  ck2 vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* each load cell's output drives about one input (2 fF) and its wire (1 fF)
-Cl1a ql1a 0 3f
-Cl1c ql1c 0 3f
-Cl1d gl1  0 3f
-Cl2a ql2a 0 3f
-Cl2c ql2c 0 3f
-Cl2d gl2  0 3f
-Cl1b nk1b 0 3f
 
 * ---- the logic: bridges and d_cosim
 Aadc [clk rst_n en start win3 win2 win1 win0 test ck1 ck2]

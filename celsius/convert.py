@@ -18,9 +18,10 @@ From the transient record of the convert deck:
                 between TCLK1 rising edges k and k + N, k the third TCLK1
                 edge after BUSY rises.
     power       <I_VDD> * VDD + <I_VREF> * VREF over the conversion (the
-                transistors, the kit's clock-pin cells included), plus the
+                transistors, the clock pins' own devices included), plus the
                 logic's power from its d_cosim toggles and the kit's typical
-                Liberty (celsius.logic_power), both also printed apart.
+                Liberty (celsius.logic_power), the internal energy of the
+                pins on CK1 and CK2 included, both also printed apart.
 
 Command line:
     python3 -m celsius.convert DIR --vdd V [--vref 0.128] [--ten S] [--n 64]
@@ -158,8 +159,7 @@ def logic_power_nw(folder, netlist, vdd):
         net = lp.read_netlist(netlist, "celsius_logic")
         toggles = lp.read_toggles(os.path.join(folder, "logic_toggles_window.txt"))
         liberty = lp.read_liberty(lp.DEFAULT_LIBERTY, {kind for _, kind, _ in net.cells})
-        estimate = lp.estimate(liberty, net, toggles, vdd=vdd, slew_ns=0.1, load_pf=0.003, wire_pf=0.001,
-                               exclude=("ck1", "ck2"))
+        estimate = lp.estimate(liberty, net, toggles, vdd=vdd, slew_ns=0.1, load_pf=0.003, wire_pf=0.001)
     except lp.InputError as error:
         raise ConvertError(f"logic power: {error}") from None
     return estimate.total_nw

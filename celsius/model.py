@@ -19,7 +19,9 @@ a ratio 0.6 % (tt) to 1.0 % (ss, 0 C) above DC, but the transistor core's
 own pin currents stay within 0.1 % of DC, so the term is printed
 (sawtooth_term_pct) and not applied.
 
-Loop k (cfc), locked. C_IN- (a) is charged by I_k; in phase 1 (CK high,
+Loop k (cfc), locked. IIN's capacitance a_k (C_IN-, its wire, and what
+cgen's output pin k puts on it: the extracted wiring, wells and drain, from
+an AC run of cgen at the corner) is charged by I_k; in phase 1 (CK high,
 duty D_k) C_SC (c) shares with it and is then emptied, so V(IIN) over one
 period, in units of its sampled value V_s (end of phase 1), is
 
@@ -37,7 +39,8 @@ charge taken per period is c V_s, so
 A linear famp gives V_s = VREF / mean(w): f = I/(c VREF) * mean(w),
 mean(w) = 1 - c/(a + c) D^2/2 + c/a (1 - D)^2/2, so a unit of duty moves
 f by d ln(mean(w))/dD (-0.27 at c/a = 0.31): the loops' duty mismatch
-reaches f2/f1 through it. Each ring's lock VC follows from f at two test
+reaches f2/f1 through it, and so does a capacitance that one loop's IIN
+carries and the other's does not (-0.40 % of f a pF at D = 0.5). Each ring's lock VC follows from f at two test
 VCs (the starver's exponential law); it places the core's start.
 
 Count and calibration: code = round(N f2/f1), N = 2^W periods of f1; a
@@ -144,6 +147,13 @@ def waveform(c, a, duty, points=2000):
     w[first] = 1.0 - c / (a + c) * duty * (1.0 - t[first] / duty)
     w[~first] = 1.0 + c / a * (1.0 - duty) * (t[~first] - duty) / (1.0 - duty)
     return w
+
+
+def iin_capacitance(c_mim, c_pin):
+    """IIN's capacitance: C_IN- at the corner, its wire, and cgen's pin."""
+    if not (c_mim > 0 and 0 <= c_pin < c_mim):
+        raise ModelError(f"IIN values out of range: C_IN- {c_mim}, cgen's pin {c_pin}")
+    return c_mim + C_IN_WIRE + c_pin
 
 
 def mean_to_sample(c, a, duty):
@@ -300,6 +310,7 @@ def read_blocks(folder):
         "cgen": read_columns(f"{folder}/cgen/model_cgen.dat", ("temp_c", "vd1", "vg", "vr", "dvn", "i1", "i2")),
         "cgen_op": read_values(f"{folder}/cgen/model_cgen_op.txt", ("v1o#branch", "v2o#branch")),
         "cgen_loop": read_values(f"{folder}/cgen/model_cgen_loop.txt", ("i1_loop", "i2_loop")),
+        "cgen_cout": read_values(f"{folder}/cgen/model_cgen_cout.txt", ("c_out1", "c_out2")),
         "noise_ratio": read_columns(f"{folder}/cgen/model_noise_ratio.dat", ("f", "v")),
         "famp": read_columns(f"{folder}/famp/model_famp.dat", ("sweep", "dv", "i1", "i2")),
         "famp_ac": read_values(f"{folder}/famp/model_famp.txt", ("gm", "go", "vcl1", "vcl2", "c_sc", "c_in")),
@@ -376,13 +387,13 @@ def loop_figures(parts, temp_c, vdd):
 
     # loops: duty, famp at each lock VC, sampled level, f
     c_sc = parts["famp_ac"]["c_sc"] + C_SC_WIRE
-    c_in = parts["famp_ac"]["c_in"] + C_IN_WIRE
     out["c_sc_pf"] = c_sc * 1e12
-    out["c_in_pf"] = c_in * 1e12
     vco = parts["vco"]
     famp = parts["famp"]
     levels = []
     for k, name, current in ((1, "ck1", corner["v1o#branch"]), (2, "ck2", corner["v2o#branch"])):
+        c_in = iin_capacitance(parts["famp_ac"]["c_in"], parts["cgen_cout"][f"c_out{k}"])
+        out[f"c_in_{k}_pf"] = c_in * 1e12
         duty = duty_of(vco["time"], vco[name], vdd)
         level = sampled_level(famp["dv"], famp[f"i{k}"], c_sc, c_in, duty)
         f_lock = current / (c_sc * level)

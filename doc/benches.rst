@@ -53,9 +53,10 @@ ramp) and for B (from the EN edge).
 
 The analog core (nbias, cgen, both cfc loops) as transistors; the logic as
 RTL in XSPICE d_cosim (Icarus) between ADC and DAC bridges. CK1 and CK2 are
-also loaded by one transistor instance of each kit cell that takes them in
-the synthesised logic, and by the transistors of the other clock pins
-(design review R7, R15). VREF comes through 10 kohm with 1 pF at the pin;
+also loaded by the kit's transistors of every clock pin that takes them in
+the synthesised logic (each pin's first inverter or gates, with an estimate
+of what they drive inside the cell); the cells' internal energy comes from
+the Liberty with the rest of the logic's power (design review R7, R15). VREF comes through 10 kohm with 1 pF at the pin;
 CLK, EN, START, RST_N, WIN and TEST through 1 kohm with 1 ns edges. EN rises
 at 20 us with START high, so the conversion begins when the lock delay (66
 CLK periods, 2.01 ms) ends; WIN = 6 (N = 64). TEST is high: TCLK1 and TCLK2
@@ -174,7 +175,10 @@ keeps times in single precision and the chain's late edges lost ~8 ns.
   that the bias detector or the stack calls not started; at the corner's
   temperature a transient with the loops' sawtooth on the pins (from
   sources: a block bench) gives the sawtooth term, which the model prints
-  and does not apply; ``.noise`` gives the spectra of I1, I2 and I2/I1.
+  and does not apply; ``.noise`` gives the spectra of I1, I2 and I2/I1;
+  1 V of AC on each pin at its loop's lock frequency gives the capacitance
+  that the pin puts on that loop's IIN (the extracted wiring, wells and
+  drain), which the model adds to C_IN- (design review R29).
 - ``model_famp.sp``: famp as in cfc with its output held at each ring's
   lock VC; its DC transfer, gm, output conductance and output current
   noise.

@@ -212,9 +212,9 @@ and in the README's table of results, not here.
      - serious
      - CI took over an hour on 8 cores; convert ran 8 ms where DONE comes
        near 5.4 ms, and did not finish at ff_hot.
-     - Built: convert stops ~1 us after DONE (ngspice ``stop when``); one
-       kit cell of each kind on each clock, the rest of the pin load as the
-       kit's transistors (doc/notes convert-cpu-profile). The ff_hot run
+     - Built: convert stops ~1 us after DONE (ngspice ``stop when``); the
+       cells on CK1 and CK2 are the devices of their clock pins, their
+       internal energy from the Liberty (doc/notes convert-cpu-profile). The ff_hot run
        was slow because both rings ran near 200 kHz there (R14's vco
        floor). Not met: the CI time (open item ci-time).
      - README's CPU table from the CI run.
@@ -315,7 +315,12 @@ and in the README's table of results, not here.
        fll-ring-trtol), and a conversion at tt still took 77.8 CPU minutes
        (11.6 a simulated ms, ~21 at ff_hot): the cost is the time points at
        each CK edge times the whole circuit's devices (doc/notes
-       convert-cpu-ring). Not met: open item ci-time.
+       convert-cpu-ring). With the landed two-ramp core, both vcos alone
+       at the three corners hold the spread only at trtol 0.03 (at 0.05
+       ring 1 spreads 0.15-1.1 %; doc/notes fll-vco-trtol-corners), so the
+       benches keep 0.03. The cells on CK1 and CK2 as their clock pins'
+       devices took 13 % off convert's CPU time a Newton iteration at tt
+       (doc/notes convert-cpu-profile). Not met: open item ci-time.
      - README's CPU table from the CI run; make loops.
    * - R29
      - serious
@@ -334,5 +339,9 @@ and in the README's table of results, not here.
        and -0.172 % at ff_hot (CI run of 6bb39b9). Not adopted: the
        whole-circuit runs took 20-40 % longer and CI 130.3 minutes,
        probably through C_M's couplings to IBC and I1OUT (doc/notes
-       cgen-cm-cpu); open item model_agreement.
+       cgen-cm-cpu). Handed to the model instead: bench model measures
+       each cgen pin's capacitance on the extracted cell (AC at the lock
+       frequencies) and the model adds it to that loop's C_IN-; at
+       ss_cold the model then stood -0.088 % from the core (development
+       run). Open item model_agreement (ff_hot's core not steady).
      - bench model: row model_agreement; make loops (bench scr_charge).

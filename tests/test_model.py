@@ -104,6 +104,33 @@ def test_mean_to_sample_by_hand():
     assert step / 0.02 == pytest.approx(-0.504808, rel=1e-3)
 
 
+def test_extra_iin_capacitance_slows_its_loop_by_hand():
+    # c = 1.254 pF, a = 4.029 pF and 1 pF more, D = 0.5:
+    #   c/(a + c) = 0.237365, c/a = 0.311244: mean = 1 - 0.029671 + 0.038906 = 1.009235
+    #   c/(a + c) = 0.199586, c/a = 0.249354: mean = 1 - 0.024948 + 0.031169 = 1.006221
+    # so the loop with 1 pF more on IIN runs 0.2986 % slower
+    base = model.mean_to_sample(1.254, 4.029, 0.5)
+    more = model.mean_to_sample(1.254, 5.029, 0.5)
+    assert base == pytest.approx(1.009235, abs=2e-6)
+    assert more / base - 1.0 == pytest.approx(-0.002986, abs=3e-6)
+
+
+def test_iin_capacitance_adds_the_wire_and_the_pin():
+    assert model.iin_capacitance(4.026e-12, 1.08e-12) == pytest.approx(5.109e-12, rel=1e-9)
+    assert model.iin_capacitance(4.026e-12, 0.04e-12) == pytest.approx(4.069e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("mim, pin", [(0.0, 1e-12), (4e-12, -1e-15), (4e-12, 5e-12), (float("nan"), 0.0)])
+def test_iin_capacitance_out_of_range_fails(mim, pin):
+    with pytest.raises(model.ModelError, match="IIN values"):
+        model.iin_capacitance(mim, pin)
+
+
+def test_garbled_pin_capacitance_fails():
+    with pytest.raises(model.ModelError):
+        model.read_values(CASES / "model_cgen_cout_garbled.txt", ("c_out1", "c_out2"))
+
+
 def test_waveform_mean_matches_the_closed_form():
     for duty in (0.3, 0.5, 0.62):
         w = model.waveform(1.25, 4.0, duty, points=20000)

@@ -48,7 +48,10 @@ Every transient bench that runs the vco sets ngspice's `trtol=0.03`. With
 the default the solver placed the vco's fire anywhere inside a long step,
 and the CK periods varied by 1-4 % from one period to the next; with 0.03
 they vary by less than 0.1 % (doc/notes, fll-solver-trtol). It costs about
-eight times the CPU time per simulated millisecond of the analog core.
+eight times the CPU time per simulated millisecond of the analog core. Both
+vcos alone at tt, ss_cold and ff_hot (development runs) show 0.03 is the
+loosest value that holds the spread at every corner: at 0.05 ring 1's
+spread is 0.15-1.1 % (doc/notes fll-vco-trtol-corners).
 
 The specification's current-starved ring was built and run in development
 (commit e9d835b; doc/notes fll-vco-ring-second) with a switched capacitor of
@@ -64,16 +67,20 @@ core about 15 % slower a simulated ms, past the model bench's CPU bound
 
 The loops' ratio term of +0.27 to +0.36 % (design review R29) comes from
 loop 1's IIN, which carries cgen's extracted dummy wells and wiring on
-I1OUT, 1.08 pF against 0.04 pF on I2OUT (doc/notes fll-loop-ratio-terms).
-A drawn MIM on I2OUT that matches it (C_M, development commit 6bb39b9)
-cured it: the model agreed with the transistor core within -0.073 and
--0.079 % at tt and ss_cold (CI run of 887ca9e) and -0.172 % at ff_hot (CI
-run of 6bb39b9, stopped after its model bench), and the code at tt missed
-by -0.38 counts. It is not adopted, because every whole-circuit run took
-20-40 % longer with it: `.ci/run` of 887ca9e took 130.3 minutes, past
-CI's 120, and ended SIGNOFF FAIL when the model's core at ff_hot passed
-its CPU bound (doc/notes cgen-cm-cpu). The extracted C_M couples I2OUT's
-sawtooth into cgen's bias node IBC and into I1OUT.
+I1OUT, 1.08 pF against 0.04 pF on I2OUT (doc/notes fll-loop-ratio-terms). A
+drawn MIM on I2OUT that matches it (C_M, development commit 6bb39b9) cured
+it: the model agreed with the transistor core within -0.073 and -0.079 % at
+tt and ss_cold (CI run of 887ca9e) and -0.172 % at ff_hot (CI run of
+6bb39b9, stopped after its model bench), and the code at tt missed by -0.38
+counts. It is not adopted, because every whole-circuit run took 20-40 %
+longer with it: `.ci/run` of 887ca9e took 130.3 minutes, past CI's 120, and
+ended SIGNOFF FAIL when the model's core at ff_hot passed its CPU bound
+(doc/notes cgen-cm-cpu). The extracted C_M couples I2OUT's sawtooth into
+cgen's bias node IBC and into I1OUT. In its place the model now carries the
+term: bench model measures each pin's capacitance on the extracted cell
+(1.087 and 0.040 pF at ss_cold) and adds it to that loop's C_IN-, which puts
+the loop term at +0.264 % and the model within -0.088 % of the transistor
+core at ss_cold (development run; -0.386 % before).
 
 The landed circuits are those of 6bbd878, whose CI run passed (SIGNOFF OPEN
 for celsius, PASS for cgen). The results below are still those of 618a99c,
@@ -172,7 +179,12 @@ ngspice's own transient time.
 | logic, reset (no corner) | under 1 min | | |
 
 `.ci/run` took 103.5 minutes (489 CPU minutes), the ff_hot conversion
-setting its length. The convert bench's time-out of 120 minutes is a
+setting its length. Since that run the convert bench loads CK1 and CK2
+with the devices of the logic's clock pins rather than whole kit cells
+(their internal energy now comes from the Liberty): in development runs
+side by side this took 13 % off the CPU time a Newton iteration at tt,
+and at ff_hot the conversion reached 2.05 ms in 45.6 CPU minutes against
+~53, all of it while the loops locked (doc/notes convert-cpu-profile). The convert bench's time-out of 120 minutes is a
 backstop against a hung run rather than a budget: a run that stops there
 gives no figure at all. CI aims at 30 minutes (45 at most): the
 whole-circuit runs' cost is the open item `ci-time` in `signoff/pending`

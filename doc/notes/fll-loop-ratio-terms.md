@@ -52,3 +52,15 @@ corners (+-11 %), the extracted well and wiring capacitance does not: at
 ss_cold and ff_hot the two nodes then differ by about 0.1 pF, 0.04 % of
 f2/f1 with one C_SC, and 0.16 % with the two-capacitor scr (doc/notes
 scr-two-halves-cpu).
+
+**Second fix, adopted.** The term is handed to the model. model_cgen.sp
+puts 1 V of AC on each of cgen's pins at its loop's lock frequency and
+takes the pin's capacitance from the imaginary part of its current: on the
+extracted cell 1.0864 and 0.0401 pF at tt, 1.0870 and 0.0402 pF at
+ss_cold (development runs). celsius.model adds each to its loop's C_IN-
+in the mean-to-sample law, so loop 1's IIN is 5.59 pF and loop 2's 4.55 pF
+at ss_cold, and the loop term comes out at +0.264 %. The model then read
+f2/f1 0.088 % below the transistor core at ss_cold (development run of
+bench model), against 0.386 % below without the pins. At tt the core's run
+passed its 840 s CPU bound on the development machine, with five other
+runs beside it, so that corner gave no figure there.
