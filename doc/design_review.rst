@@ -341,7 +341,8 @@ and in the README's table of results, not here.
        probably through C_M's couplings to IBC and I1OUT (doc/notes
        cgen-cm-cpu). Handed to the model instead: bench model measures
        each cgen pin's capacitance on the extracted cell (AC at the lock
-       frequencies) and the model adds it to that loop's C_IN-; at
-       ss_cold the model then stood -0.088 % from the core (development
-       run). Open item model_agreement (ff_hot's core not steady).
+       frequencies) and the model adds it to that loop's C_IN-; the
+       model then stood -0.046 % from the core at tt and -0.088 % at
+       ss_cold (CI run of a9d5530). Open item model_agreement: at ff_hot
+       the core's run passed its CPU bound.
      - bench model: row model_agreement; make loops (bench scr_charge).

@@ -79,12 +79,21 @@ ended SIGNOFF FAIL when the model's core at ff_hot passed its CPU bound
 cgen's bias node IBC and into I1OUT. In its place the model now carries the
 term: bench model measures each pin's capacitance on the extracted cell
 (1.087 and 0.040 pF at ss_cold) and adds it to that loop's C_IN-, which puts
-the loop term at +0.264 % and the model within -0.088 % of the transistor
-core at ss_cold (development run; -0.386 % before).
+the loop term at +0.28 % at tt and +0.26 % at ss_cold, and the model within
+-0.046 and -0.088 % of the transistor core there (CI run of a9d5530; -0.351
+and -0.386 % before). At ff_hot the core's run passed its 840 s CPU bound in
+that run and gave no figure, so row model_agreement stays open.
 
-The landed circuits are those of 6bbd878, whose CI run passed (SIGNOFF OPEN
-for celsius, PASS for cgen). The results below are still those of 618a99c,
-which has the same circuits.
+The cells are those of 6bbd878, whose CI run passed (SIGNOFF OPEN for
+celsius, PASS for cgen); since then the convert bench's clock loads and the
+model have changed. The CI run of a9d5530 (`.ci/run` on a clean clone, 8
+cores, 103.3 minutes, exit 0, SIGNOFF OPEN for celsius and PASS for cgen)
+gave at tt code 223 against 222.50 (+0.50 counts), the tester's count -1
+and 284.79 nW (242.17 transistors and 42.62 logic, the clock pins'
+internal energy now from the Liberty); at ss_cold code error -13.10 and
+tester's count -3, as before; at ff_hot +1.17 counts (code 255 against
+253.83) and the tester's count 0. The table below is still that of
+618a99c, which has the same circuits.
 
 ## Results
 
@@ -161,30 +170,33 @@ takes from the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys,
 
 ## CPU time of the benches
 
-Wall time of each run in the CI run of 618a99c on 8 cores, with up to nine
+Wall time of each run in the CI run of a9d5530 on 8 cores, with up to ten
 runs at once (each ngspice run is single-threaded; from the run folders'
-file times, to the minute), cgen extracted. The convert runs' CPU time is
-ngspice's own transient time.
+file times), cgen extracted. The convert runs' CPU time is ngspice's own
+transient time.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cgen_dc (one run; 30 mismatch samples at each corner, about as long each) | under 1 min | under 1 min | under 1 min |
+| cgen_dc, nominal | under 1 min | under 1 min | under 1 min |
+| cgen_dc, 30 mismatch samples | most under 1 min; seeds 8, 18 and 25 3-23 min | most under 1 min; seeds 3, 8, 9, 15, 18 and 21 1-11 min | most under 1 min; seeds 8 and 18 19-30 min |
 | cgen_loop | under 1 min | under 1 min | under 1 min |
-| startup | ~7 min | ~3 min | ~15 min |
-| fll_loop (schematics only) | ~4 min | ~3 min | ~1 min |
-| model (blocks and the core at lock) | ~16 min | ~13 min | ~15 min |
-| convert | 74.9 CPU min (13.4 a simulated ms) | 54.3 CPU min (11.8 a simulated ms; DONE at 4.61 ms) | 89.2 CPU min (16.7 a simulated ms) |
-| line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | ~44 min wall | | |
-| flow (no corner) | ~2 min | | |
+| startup | 7.7 min | 3.7 min | 14.9 min |
+| fll_loop (schematics only) | 4.8 min | 3.6 min | 1.4 min |
+| model (blocks and the core at lock) | 17.4 min | 14.8 min | 17.0 min (core stopped at its CPU bound) |
+| convert | 68.3 CPU min (12.2 a simulated ms; DONE at 5.59 ms) | 48.2 CPU min (10.5 a simulated ms; DONE at 4.61 ms) | 86.7 CPU min (16.2 a simulated ms; DONE at 5.34 ms) |
+| line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | 46.1 min | | |
+| flow (no corner) | 3.0 min | | |
 | logic, reset (no corner) | under 1 min | | |
 
-`.ci/run` took 103.5 minutes (489 CPU minutes), the ff_hot conversion
-setting its length. Since that run the convert bench loads CK1 and CK2
-with the devices of the logic's clock pins rather than whole kit cells
-(their internal energy now comes from the Liberty): in development runs
-side by side this took 13 % off the CPU time a Newton iteration at tt,
-and at ff_hot the conversion reached 2.05 ms in 45.6 CPU minutes against
-~53, all of it while the loops locked (doc/notes convert-cpu-profile). The convert bench's time-out of 120 minutes is a
+`.ci/run` took 103.3 minutes. The ff_hot conversion set its length: it
+started 14.2 minutes into the celsius sign-off, behind the slots that the
+start-up transients of the mismatch seeds that do not start (129 minutes
+of cgen_dc runs in all) and the startup bench held. Against the CI run of
+618a99c (103.5 minutes; convert 74.9, 54.3 and 89.2 CPU minutes) the
+conversions are 9, 11 and 3 % shorter, because the convert bench now loads
+CK1 and CK2 with the devices of the logic's clock pins rather than whole
+kit cells (their internal energy comes from the Liberty; doc/notes
+convert-cpu-profile). The convert bench's time-out of 120 minutes is a
 backstop against a hung run rather than a budget: a run that stops there
 gives no figure at all. CI aims at 30 minutes (45 at most): the
 whole-circuit runs' cost is the open item `ci-time` in `signoff/pending`

@@ -64,4 +64,8 @@ estimate of the gates that its output drives inside the cell. CK sees the
 same gates as before. The cells' internal energy on CK1 and CK2 now comes
 from the kit's Liberty with the rest of the logic (celsius.logic_power,
 no net left out), so the first inverters' own switching is counted twice,
-about 1 nW at tt, on the safe side.
+on the safe side. In the CI run of a9d5530 at tt the transistor part of
+the power fell by 0.6 nW (242.17 against 242.75 nW) and the logic's part
+rose by 7.4 nW (42.62 against 35.19 nW), to 284.79 nW in all; the
+conversion took 68.3 CPU minutes against 74.9 with whole cells, with the
+same code (223) and tester's count.

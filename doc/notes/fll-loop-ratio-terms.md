@@ -61,6 +61,7 @@ ss_cold (development runs). celsius.model adds each to its loop's C_IN-
 in the mean-to-sample law, so loop 1's IIN is 5.59 pF and loop 2's 4.55 pF
 at ss_cold, and the loop term comes out at +0.264 %. The model then read
 f2/f1 0.088 % below the transistor core at ss_cold (development run of
-bench model), against 0.386 % below without the pins. At tt the core's run
-passed its 840 s CPU bound on the development machine, with five other
-runs beside it, so that corner gave no figure there.
+bench model), against 0.386 % below without the pins. In the CI run of
+a9d5530 the model stood 0.046 % below the core at tt and 0.088 % below at
+ss_cold; at ff_hot the core's run passed its 840 s CPU bound and gave no
+figure, so row model_agreement stays open there.
