@@ -86,19 +86,20 @@ setplot previous
 wrdata model_noise_i2.dat onoise_spectrum
 
 * capacitance that each output pin puts on its loop's IIN (extracted wiring,
-* wells and the mirror's drain), from 1 V of AC at the lock frequencies
+* wells and the mirror's drain), from 1 V of AC at the lock frequencies; a
+* source's branch current flows into its + node, so a capacitor reads -j w C
 let f1v = 1/$t1s
 let f2v = 1/$t2s
 set f1s = $&f1v
 set f2s = $&f2v
 alter V1o acmag = 1
 ac lin 1 $f1s $f1s
-let c_out1 = abs(imag(i(V1o)))/(2*pi*frequency)
+let c_out1 = -imag(i(V1o))/(2*pi*frequency)
 set c1s = $&c_out1
 alter V1o acmag = 0
 alter V2o acmag = 1
 ac lin 1 $f2s $f2s
-let c_out2 = abs(imag(i(V2o)))/(2*pi*frequency)
+let c_out2 = -imag(i(V2o))/(2*pi*frequency)
 set c2s = $&c_out2
 alter V2o acmag = 0
 echo "c_out1 = $c1s" > model_cgen_cout.txt

@@ -40,8 +40,9 @@ A linear famp gives V_s = VREF / mean(w): f = I/(c VREF) * mean(w),
 mean(w) = 1 - c/(a + c) D^2/2 + c/a (1 - D)^2/2, so a unit of duty moves
 f by d ln(mean(w))/dD (-0.27 at c/a = 0.31): the loops' duty mismatch
 reaches f2/f1 through it, and so does a capacitance that one loop's IIN
-carries and the other's does not (-0.40 % of f a pF at D = 0.5). Each ring's lock VC follows from f at two test
-VCs (the starver's exponential law); it places the core's start.
+carries and the other's does not (-0.40 % of f a pF at D = 0.5). Each
+ring's lock VC follows from f at two test VCs (the starver's exponential
+law); it places the core's start.
 
 Count and calibration: code = round(N f2/f1), N = 2^W periods of f1; a
 line through the 10 and 60 C codes gives the temperature (celsius.cal);
