@@ -34,3 +34,14 @@ checked for the period spread.
 needs, paid at every fast edge of the circuit. What would cut it is a vco
 whose fire is fast at its own currents (design review R14), so that the
 default control holds the period; not a solver option. Open item ci-time.
+
+**The mismatch seeds that do not start.** In the CI run of a9d5530 the
+cgen_dc runs took 129 minutes in all, most of it in the 3 ms start-up
+transients of the 11 seeds that nbias leaves in its low state (3-30
+minutes each), which hold sign-off slots while the conversions wait. On
+tt seed 8 (development runs side by side) the transient took 657 s as
+landed, 491-552 s with KLU and 716 s with abstol 1e-12 and vntol 1e-6 in
+the transient, each with the same refusal; the nominal cgen_dc with KLU
+gave every figure within 4e-6 of the landed solver's. Not adopted: it was
+not run through CI. The cure is nbias's start-up over mismatch (open row
+vd1_mismatch), which removes these transients.
