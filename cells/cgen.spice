@@ -260,6 +260,22 @@ XSR23  VR    PB    VDD   VDD   sky130_fd_pr__pfet_01v8    W=1.5 L=12 ad=0.435 as
 XFR24a FR24  VSS   VR    VR    sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFR24b VSS   VSS   FR24  VR    sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSR24  VR    PB    VDD   VDD   sky130_fd_pr__pfet_01v8    W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Hold-switch replicas on VR, off: one a pair of units, as each upper
+* level has its XH(k), so VR takes the same leak from VDD a unit as G(k).
+* Without them the servo trimmed that leak out of VR alone, and VD1
+* followed VDD at ss, 0 C, where a unit runs at tens of pA.
+XHR1   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR2   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR3   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR4   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR5   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR6   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR7   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR8   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR9   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR10  VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR11  VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR12  VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * VR up (too much current) -> PB up: VR is the non-inverting input.
 XOS    VDD VSS VR G1 PB IBC NB cgen_otal
 * PB preset (design review R2): tied to IBC while held, so the source

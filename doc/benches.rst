@@ -13,7 +13,9 @@ and fails.
 nbias biases cgen as in the whole circuit; I1OUT and I2OUT are held at
 VREF, as the loops hold them. One DC sweep from 70 C to 0 C in 10 C steps;
 the post script (celsius.cal) prints vd1_mv, tc_ppm (box method) and
-cal_error_c (the error of I2/I1 against a line through 10 and 60 C).
+cal_error_c (the error of I2/I1 against a line through 10 and 60 C). Row
+vd1_tc_supply runs the bench again at 1.62 and 1.98 V at each corner's
+process, because the corners pair slow transistors with 1.62 V alone.
 
 nbias with cgen has more than one DC solution (design review R12): the sweep
 can land where nbias carries no current and cgen stays held. Each point is

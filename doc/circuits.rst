@@ -69,7 +69,10 @@ A 16-high stack of equal devices at equal VGS divides VN = VREF evenly:
 MB1 is the I2 device, a diode at I_R. Every stack gate, the foot MA1's
 included, comes from an identical lvt PMOS follower on one servoed bias PB
 (design review R11), so a common error scales I1 only. The servo holds a
-replica follower's output VR (the foot's gate) at MB1's gate G1.
+replica follower's output VR (the foot's gate) at MB1's gate G1. VR also
+carries twelve off copies of the upper gates' hold switches, one for each
+pair of its units, so that it takes the same leak from VDD a unit as every
+upper gate.
 
 The regulation loop holds VN at VREF: an OTA drives the pass device's gate
 PG, and a copy of the pass device gives I1OUT. Both OTAs lift their inputs

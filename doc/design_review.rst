@@ -346,3 +346,10 @@ and in the README's table of results, not here.
        ss_cold (CI run of a9d5530). Open item model_agreement: at ff_hot
        the core's run passed its CPU bound.
      - bench model: row model_agreement; make loops (bench scr_charge).
+   * - X1
+     - serious
+     - VD1's TC 226 ppm/C on ss at 1.98 V. The upper gates' hold switches
+       leak from VDD. VR had none.
+     - Built: twelve off hold-switch copies on VR, worst TC 76 ppm/C
+       (doc/notes cgen-hold-switch-leak).
+     - bench cgen_dc: rows vd1_tc, vd1_tc_supply.

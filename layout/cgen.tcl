@@ -520,6 +520,8 @@ set gn  [mos_cell $nf8 $gate_w $gate_l 1]
 set logic_items [list [list mos $fds {FD HOLDB VSS VSS}] [list mos $hn {VN HOLD VREF VSS}] \
     [list mos $sw {PB HOLDB IBC VDD}] [list mos $sw {PG HOLDB VDD VDD}] [list mos $sw {PREP HOLDB VDD VDD}]]
 for {set k 2} {$k <= $levels} {incr k} { lappend logic_items [list mos $sw [list G$k HOLDB VDD VDD]] }
+# Off replicas of the hold switches on VR, one a pair of foot units.
+for {set u 0} {$u < $foot_units/$level_units} {incr u} { lappend logic_items [list mos $sw {VR VDD VDD VDD}] }
 lappend logic_items [list mos $bk1 {BOK IBC VDD VDD}] [list mos $nb {BOK NB VSS VSS}] \
     [list mos $gp {HOLD EN VDD VDD}] [list mos $gp {HOLD BOK VDD VDD}] \
     [list mos $gn {HOLD EN HA VSS}]  [list mos $gn {HA BOK VSS VSS}] \

@@ -14,9 +14,11 @@ each bench's figures; the rows' limits are those of the specification.
 
 **Misses.**
 1. vd1_tc 177.7 ppm/C at ss, 1.8 V (row: at most 150; 140.5 at ss_cold,
-   1.62 V). Not mended: the drift is that of the ss seeds in
-   doc/notes cgen-vd1-mismatch, the servo's follower current at ss
-   (doc/notes cgen-follower-current).
+   1.62 V). **Mended** with the hold-switch copies on VR (doc/notes
+   cgen-hold-switch-leak). Bench cgen_dc alone, rerun at the four
+   crossings in the order of the table (development run, `signoff sim
+   benches/extra.toml cgen_dc --samples 0`): vd1_tc 67.2, 12.4, 65.3 and
+   9.7 ppm/C, VD1 7.883 to 7.920 mV, cal_error -0.16 to +0.29 C.
 2. startup: as at the sign-off corners, not within 1 ms anywhere.
 3. fll_loop at ff, 27 C gave no value: the bench picked its VC test points
    by process only (ff: 0.18 and 0.24 V for 70 C), and ring 1 at 0.18 V,
@@ -25,4 +27,4 @@ each bench's figures; the rows' limits are those of the specification.
    deg, and at ff_hot unchanged (59.35, 96.58; development run, signoff
    sim of benches/extra.toml).
 
-The first two stand in `signoff/pending` under the key crossings.
+The second stands in `signoff/pending` under the key crossings.
