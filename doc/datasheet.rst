@@ -274,12 +274,13 @@ The current generator's rows come from the DC sweep of nbias and cgen
      - met
    * - Settling after the supply ramp and after EN
      - at most 1
-     - No figure. At tt and ss_cold the currents of the supply-ramp case
-       were still outside their 0.1 % band at the end of the 2.1 ms record,
-       and the EN case was not measured. At ff_hot 1.97253 (supply ramp)
-       and 1.97953 (EN).
+     - Not met at any corner. Against the settled currents I1 settles
+       7.5 ms after EN at ss_cold, 4.7 at tt and 3.9 at ff_hot
+       (development runs of the EN case to 8 ms, extracted netlist of
+       0993bf7). The bench's own 2.1 ms record ends while I1 still moves,
+       so it gives no valid figure.
      - ms
-     - tt, ss_cold
+     - every corner
      - cgen ext., nbias sch.
      - not met
 
@@ -523,8 +524,9 @@ rows, and power is judged at tt alone.
      - 32.557214
      - 40.388359
 
-At ss_cold I1 was still falling through the counting window, which is why
-its I2/I1 and code stand far from the DC curve of Figure 1. Over the
+The ss_cold figures are those of an unsettled I1, which was still falling
+through the counting window, so its f1, f2, I2/I1 and code stand far from
+the DC curve of Figure 1. Over the
 mismatch seeds, which the specification judges on VD1 alone, three seeds
 exceed 2 C of error after calibration (ss_cold seed 8 -5.0574, ff_hot seed 8
 -3.35653, ss_cold seed 18 -3.19286), and 17 of the 85 exceed 150 ppm/C of
@@ -562,6 +564,18 @@ conversion aborts with ERR high and CODE at 0 when EN falls, when START
 falls while BUSY is high, or when CK1 or CK2 shows no activity for 512 CLK
 periods (15.6 ms). ERR clears when START falls, or after an abort by START
 itself when the next conversion begins.
+
+CODE follows I2/I1 as the currents stand during the window. Because the
+loops do not lock within the lock delay (section 5.2), the first
+conversions after EN read low against the settled I2/I1 at tt and ss_cold.
+The tt conversion of the named run gave CODE 223 with I2/I1 at 3.4765 over
+the conversion, against 3.5555 at 27 C on the DC curve of Figure 1
+(64 x 3.5555 = 227.6), so it read 4.6 counts, about 9 C, low. The ss_cold
+conversion gave 117 against 64 x 3.2492 = 208.0 at 0 C. The DC values are
+interpolated from a development run of bench cgen_dc on the cells of the
+named run. I1 settles 4.7 ms after EN at tt and 7.5 ms at ss_cold (section
+5.1). The SoC must therefore repeat conversions until two successive codes
+agree within one count, as section 7 asks of the tester.
 
 The times of the run's conversions at W = 6 are listed below. EN rose at
 0.02 ms with START already high. The times were read from the run's records
@@ -691,7 +705,8 @@ EN
     High powers the analog core. Low powers it down, holds each loop's
     oscillator control at its preset and its input at VREF, and holds the
     top of the current generator's stack at VREF with every stack gate at
-    VDD. The lock delay counts from EN rising.
+    VDD. The lock delay counts from EN rising. The loops do not lock within
+    it, so the first conversions after EN read low (section 6).
 
 Power-up
     Assert RST_N while VDD ramps and release it once CLK runs, as the

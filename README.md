@@ -113,7 +113,7 @@ and C; ff_hot: ff, 1.98 V, 70 C, low R and C).
 | TC of VD1, 0 to 70 C | at most 150 | 140.51 | ppm/C | ss_cold | met | extracted |
 | I2/I1 error after a line through 10 and 60 C | -2 to 2 | -0.587 | C | ss_cold | met | extracted |
 | Phase margin of cgen's loops (regulation, servo) | at least 45 | 64.99 | deg | tt | met | extracted |
-| Start-up from the supply ramp and from EN | at most 1 | not settled by 2.1 ms | ms | tt, ss_cold | missed (1.97 at ff_hot) | extracted |
+| Start-up from the supply ramp and from EN | at most 1 | I1 settled 7.5 ms after EN (tt 4.7, ff_hot 3.9; development runs of the EN case to 8 ms) | ms | ss_cold | missed at every corner | extracted |
 | Lock of both loops after EN | at most 2 | loop 1 not locked | ms | ss_cold | missed | extracted |
 | Code against 64 x I2/I1, tt | -2 to 2 | +0.501 (code 223 against 222.50) | counts | tt | met | extracted |
 | Code against 64 x I2/I1, every corner | -2 to 2 | -13.1 | counts | ss_cold | missed | extracted |
