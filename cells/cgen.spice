@@ -262,8 +262,8 @@ XFR24b VSS   VSS   FR24  VR    sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0
 XSR24  VR    PB    VDD   VDD   sky130_fd_pr__pfet_01v8    W=1.5 L=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * Hold-switch replicas on VR, off: one a pair of units, as each upper
 * level has its XH(k), so VR takes the same leak from VDD a unit as G(k).
-* Without them the servo trimmed that leak out of VR alone, and VD1
-* followed VDD at ss, 0 C, where a unit runs at tens of pA.
+* Without them the servo would trim that leak out of VR alone, and VD1
+* would follow VDD at ss, 0 C, where a unit runs at tens of pA.
 XHR1   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHR2   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHR3   VR    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -222,7 +222,10 @@ and is in the open items list with its reason.
 
 The current generator's rows come from the DC sweep of nbias and cgen
 (bench cgen_dc), its AC loop bench (cgen_loop) and its start-up transient
-(startup).
+(startup). The rows of the DC sweep and the loops come from development
+runs of benches cgen_dc (with its 30 mismatch seeds) and cgen_loop on
+083413e, whose cgen carries twelve off copies of the hold switch on VR that
+the named run's did not.
 
 .. list-table::
    :header-rows: 1
@@ -237,37 +240,46 @@ The current generator's rows come from the DC sweep of nbias and cgen
      - Status
    * - VD1 at the corner, 0 to 70 C
      - 7 to 9
-     - 7.91885 (all values 7.9188 to 8.0342)
+     - 7.88327 (all values 7.8833 to 7.9205)
      - mV
-     - ff_hot
+     - ss_cold
      - cgen ext., nbias sch.
      - met
    * - VD1 over 30 mismatch seeds, every corner
      - 7 to 9
-     - No figure. 5 of 90 seeds refused as not started (tt 25, ss_cold 3,
-       9, 15, 21). The other 85 printed 7.6279 (ff_hot seed 13) to 10.2851
-       (ss_cold seed 8, at 0 C).
+     - No figure. 10 of 90 seeds refused as not started (8 and 18 at
+       every corner, ss_cold 14, 21, 25, 28). The other 80 printed 7.61113
+       (ss_cold seed 24) to 8.27019 (ff_hot seed 17).
      - mV
      - ss_cold
      - cgen ext., nbias sch.
      - not met
    * - Temperature coefficient of VD1, 0 to 70 C, box method
      - at most 150
-     - 140.513 (tt 28.1065, ff_hot 11.6751)
+     - 67.1829 (tt 20.967, ff_hot 9.4061)
      - ppm/C
      - ss_cold
      - cgen ext., nbias sch.
      - met
+   * - Temperature coefficient of VD1 at 1.62 and 1.98 V on each corner's
+       process
+     - at most 150
+     - 75.9719 at 1.98 V (1.62 V 67.1829; tt at most 24.429, ff at most
+       12.364)
+     - ppm/C
+     - ss
+     - cgen ext., nbias sch.
+     - met
    * - I2/I1 error after a line through the 10 and 60 C points
      - -2 to 2
-     - -0.587334 at 0 C (all values -0.58733 to 0.42568)
+     - 0.279483 at 70 C (all values -0.15863 to 0.27948)
      - C
-     - ss_cold
+     - ff_hot
      - cgen ext., nbias sch.
      - met
    * - Phase margin of the drain-voltage regulation loop
      - at least 45
-     - 64.9898 at 1156.18 Hz (servo loop 93.0255)
+     - 64.7153 at 1156.46 Hz (servo loop 92.9512)
      - deg
      - tt
      - cgen ext., nbias sch.
@@ -526,20 +538,18 @@ rows, and power is judged at tt alone.
 
 The ss_cold figures are those of an unsettled I1, which was still falling
 through the counting window, so its f1, f2, I2/I1 and code stand far from
-the DC curve of Figure 1. Over the
-mismatch seeds, which the specification judges on VD1 alone, three seeds
-exceed 2 C of error after calibration (ss_cold seed 8 -5.0574, ff_hot seed 8
--3.35653, ss_cold seed 18 -3.19286), and 17 of the 85 exceed 150 ppm/C of
-VD1 temperature coefficient (largest ss_cold seed 8, 3410.24). Seed 8 at
-ss_cold carried an I1 of 0.16 to 0.41 nA, against 3.24 to 3.75 nA at the
-corner itself, and the bench did not refuse it. Seeds 8 and 18 held nbias
-in a low-current state at every corner; from a supply ramp seed 8 does not
-start at all. Since this run the DC bench refuses a point with I1 below
-1 nA: in the CI run of 618a99c 11 of the 90 runs were refused as not
-started and the other 79 gave VD1 within 7.628 to 8.373 mV. nbias's
-start-up over mismatch is an open item. The open items list also
-holds faults that no row of this run shows, among them the oscillators'
-duty over mismatch, which moves f2/f1.
+the DC curve of Figure 1.
+
+Over the mismatch seeds, which the specification judges on VD1 alone,
+every seed that started stays within 0.92 C of error after calibration
+(ff_hot seed 25) in the development run of section 5.1, and three of the
+80 exceed 150 ppm/C of VD1 temperature coefficient (ss_cold seeds 3, 24 and
+6, at 196.1, 165.0 and 163.1). The DC bench refuses a point with I1 below 1 nA
+or a stack that has not started. Seeds 8 and 18 hold nbias in a
+low-current state at every corner, and from a supply ramp seed 8 does not
+start at all. nbias's start-up over mismatch is an open item. The open
+items list also holds faults that no row of this run shows, among them
+the oscillators' duty over mismatch, which moves f2/f1.
 
 
 6 Conversion timing
@@ -601,10 +611,10 @@ by the plot generator (section 9), which prints them.
 The gate itself lasts N/f1, 2.99 ms at tt's f1. The window and the code's
 step in temperature scale with W as in the table below, which is derived
 from the run and was not simulated beyond W = 6. The gate time is N over the
-f1 of the tt conversion. The step is 1/(N s), with s = 0.0076687 per C the
-slope of I2/I1 between 10 and 60 C at tt in the DC sweep (extracted cgen).
-The code's range is N times the range of I2/I1 in that sweep over the three
-corners, 3.25 to 3.94.
+f1 of the tt conversion. The step is 1/(N s), with s = 0.0075482 per C the
+slope of I2/I1 between 10 and 60 C at tt in the DC sweep (extracted cgen,
+development run of bench cgen_dc on 083413e). The code's range is N times
+the range of I2/I1 in that sweep over the three corners, 3.302 to 3.944.
 
 .. list-table::
    :header-rows: 1
@@ -618,33 +628,33 @@ corners, 3.25 to 3.94.
    * - 6
      - 64
      - 2.99
-     - 2.04
-     - about 210 to 250
+     - 2.07
+     - about 211 to 252
    * - 7
      - 128
      - 5.98
-     - 1.02
-     - about 420 to 500
+     - 1.04
+     - about 423 to 505
    * - 8
      - 256
      - 12.0
-     - 0.509
-     - about 830 to 1010
+     - 0.518
+     - about 845 to 1010
    * - 9
      - 512
      - 23.9
-     - 0.255
-     - about 1660 to 2020
+     - 0.259
+     - about 1691 to 2019
    * - 10
      - 1024
      - 47.9
-     - 0.127
-     - about 3330 to 4050
+     - 0.129
+     - about 3382 to 4039
    * - 11
      - 2048
      - 95.8
-     - 0.0637
-     - about 6660 to 8090
+     - 0.0647
+     - about 6763 to 8077
 
 The count has no noise in simulation, so the table gives quantisation
 alone. The model's estimate from .noise of the rms resolution with a window
@@ -739,7 +749,9 @@ project's own measurement code, refuses a missing or garbled input, and
 prints the conversion times of section 6. The ff_hot conversion record of
 that run was overwritten after Figure 4 was made, so ``make datasheet`` on
 that folder now stops on it; Figures 1 to 3 were made again from it and
-came out unchanged.
+came out unchanged. Figures 1 to 3 show the cgen of that run, before the
+hold-switch copies on VR, with which VD1 at ss_cold lies 0.04 to 0.15 mV
+lower (section 5.1).
 
 .. figure:: img/i2_i1.png
 
@@ -772,5 +784,5 @@ the cell that ``make layout`` builds.
 .. figure:: cgen_layout.png
 
    Figure 5. The drawn cgen: the stack row with its dummies, the follower
-   arrays and the MIM capacitors. The cell of the run measures 932.0 by
-   299.82 um (bounding box of its GDS).
+   arrays and the MIM capacitors. The cell of 083413e measures 932.0 by
+   300.42 um (bounding box of its GDS).

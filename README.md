@@ -1,16 +1,16 @@
 # Celsius-Ladder
 
-Celsius-Ladder is a nanowatt temperature-to-digital converter, a hard IP block
-for a low-power SKY130 microcontroller. It senses temperature as the ratio of
-two subthreshold currents: I1 through an NMOS held at a sub-thermal drain
-voltage of 8 mV (the foot of a 16-high stack whose top is regulated to VREF,
-so the regulator's offset reaches the sensing device divided by 16), and I2
-through an identical NMOS at the same gate drive above 3 UT. I2/I1 ~ UT/VD1 +
-0.5 rises linearly with temperature: 3.35 to 3.88 over 0 to 70 C at tt on
-the extracted cgen (bench cgen_dc, CI run of 627924a). Each current drives
-a frequency-locked loop; the logic counts f2 over 2^W periods of f1, so the
-code is 2^W x I2/I1. Supply 1.62 to 1.98 V; VREF (128 mV) and the clock come
-from the SoC.
+Celsius-Ladder is a nanowatt temperature-to-digital converter, a hard IP
+block for a low-power SKY130 microcontroller. It senses temperature as the
+ratio of two subthreshold currents: I1 through an NMOS held at a sub-thermal
+drain voltage of 8 mV (the foot of a 16-high stack whose top is regulated to
+VREF, so the regulator's offset reaches the sensing device divided by 16),
+and I2 through an identical NMOS at the same gate drive above 3 UT. I2/I1 ~
+UT/VD1 + 0.5 rises linearly with temperature: 3.36 to 3.89 over 0 to 70 C at
+tt on the extracted cgen (bench cgen_dc, development run on 083413e). Each
+current drives a frequency-locked loop; the logic counts f2 over 2^W periods
+of f1, so the code is 2^W x I2/I1. Supply 1.62 to 1.98 V; VREF (128 mV) and
+the clock come from the SoC.
 
 ```
             VREF (128 mV)                                   CLK (32.768 kHz)
@@ -85,15 +85,21 @@ and -0.386 % before). At ff_hot the core's run passed its 840 s CPU bound in
 that run and gave no figure, so row model_agreement stays open.
 
 The cells are those of 6bbd878, whose CI run passed (SIGNOFF OPEN for
-celsius, PASS for cgen); since then the convert bench's clock loads and the
-model have changed. The CI run of a9d5530 (`.ci/run` on a clean clone, 8
-cores, 103.3 minutes, exit 0, SIGNOFF OPEN for celsius and PASS for cgen)
-gave at tt code 223 against 222.50 (+0.50 counts), the tester's count -1
-and 284.79 nW (242.17 transistors and 42.62 logic, the clock pins'
-internal energy now from the Liberty); at ss_cold code error -13.10 and
-tester's count -3, as before; at ff_hot +1.17 counts (code 255 against
-253.83) and the tester's count 0. The table below is still that of
-618a99c, which has the same circuits.
+celsius, PASS for cgen), but for twelve off copies of the hold switch on
+cgen's VR (083413e), which give the servo's replica the same leak from VDD
+as the upper gates (doc/notes cgen-hold-switch-leak). The rows on cgen's DC
+point and loops in the table below come from development runs on that cell.
+Since 6bbd878 the convert bench's clock loads and the model have changed
+too. The CI run of a9d5530 (`.ci/run` on a clean clone, 8 cores, 103.3
+minutes, exit 0, SIGNOFF OPEN for celsius and PASS for cgen) gave at tt code
+223 against 222.50 (+0.50 counts), the tester's count -1 and 284.79 nW
+(242.17 transistors and 42.62 logic, the clock pins' internal energy now
+from the Liberty); at ss_cold code error -13.10 and tester's count -3, as
+before; at ff_hot +1.17 counts (code 255 against 253.83) and the tester's
+count 0. A development run of convert at tt on 083413e gave code 224
+against 222.75 (+1.25 counts), the tester's count -1 and 284.92 nW (242.20
+transistors and 42.72 logic). The rest of the table below is still that of
+618a99c, whose circuits are those of 6bbd878.
 
 ## Results
 
@@ -108,11 +114,12 @@ and C; ff_hot: ff, 1.98 V, 70 C, low R and C).
 
 | Row | Limit | Worst | Unit | Where | Status | cgen |
 |---|---|---|---|---|---|---|
-| VD1 at the corner | 7 to 9 | 7.9188 (7.9188 to 8.0342) | mV | ff_hot | met | extracted |
-| VD1 over 30 mismatch seeds, every corner | 7 to 9 | no figure: 11 of 90 runs refused as not started (seeds 8 and 18 at every corner, ss_cold 3, 9, 15, 21, tt 25); the other 79 within 7.628 to 8.373 | mV | | missed | extracted |
-| TC of VD1, 0 to 70 C | at most 150 | 140.51 | ppm/C | ss_cold | met | extracted |
-| I2/I1 error after a line through 10 and 60 C | -2 to 2 | -0.587 | C | ss_cold | met | extracted |
-| Phase margin of cgen's loops (regulation, servo) | at least 45 | 64.99 | deg | tt | met | extracted |
+| VD1 at the corner | 7 to 9 | 7.8833 (7.8833 to 7.9205; development run on 083413e) | mV | ss_cold | met | extracted |
+| VD1 over 30 mismatch seeds, every corner | 7 to 9 | no figure: 10 of 90 runs refused as not started (seeds 8 and 18 at every corner, ss_cold 14, 21, 25, 28); the other 80 within 7.611 to 8.270 (development run on 083413e) | mV | | missed | extracted |
+| TC of VD1, 0 to 70 C | at most 150 | 67.18 (tt 20.97, ff_hot 9.41; development run on 083413e) | ppm/C | ss_cold | met | extracted |
+| TC of VD1 at 1.62 and 1.98 V, each corner's process (row vd1_tc_supply) | at most 150 | 75.97 at ss, 1.98 V (development run on 083413e) | ppm/C | ss_cold, 1.98 V | met | extracted |
+| I2/I1 error after a line through 10 and 60 C | -2 to 2 | +0.279 (-0.159 to +0.279; development run on 083413e) | C | ff_hot | met | extracted |
+| Phase margin of cgen's loops (regulation, servo) | at least 45 | 64.72 (development run on 083413e) | deg | tt | met | extracted |
 | Start-up from the supply ramp and from EN | at most 1 | I1 settled 7.5 ms after EN (tt 4.7, ff_hot 3.9; development runs of the EN case to 8 ms) | ms | ss_cold | missed at every corner | extracted |
 | Lock of both loops after EN | at most 2 | loop 1 not locked | ms | ss_cold | missed | extracted |
 | Code against 64 x I2/I1, tt | -2 to 2 | +0.501 (code 223 against 222.50) | counts | tt | met | extracted |
