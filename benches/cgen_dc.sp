@@ -83,6 +83,10 @@ while k < n
       let refused = 1
     end
   end
+  * One refusal refuses the run: no further start-up transients.
+  if refused = 1
+    break
+  end
   let k = k + 1
 end
 

@@ -23,7 +23,7 @@ checked; one that the bias detector (BOK, HOLD) or the stack (G1, VN, V1)
 calls not started is taken again from a start-up transient at that
 temperature; one still not started, or not settled (VD1 moving by more than
 20 uV between 2.4-2.7 and 2.7-3.0 ms), refuses the run: no vd1_mv, no table,
-a message.
+a message. The first refusal ends the sweep's transients.
 
 2. cgen_loop: phase margin of cgen's two loops
 ----------------------------------------------
