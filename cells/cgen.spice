@@ -346,6 +346,14 @@ XH16   G16   HOLDB VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=
 XBK1   BOK   IBC   VDD   VDD   sky130_fd_pr__pfet_01v8    W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBK2   BOK   NB    VSS   VSS   sky130_fd_pr__nfet_01v8    W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCBK   BOK   VSS   sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* BOK cleared while EN is low, latched once HOLD falls: a BOK crossing the
+* NAND's threshold slowly left HOLD half way, and the half-shut holds ran a
+* 10 MHz relaxation for ~36 us after EN at ff_hot (doc/notes
+* cgen-hold-oscillation). EN low resets the latch through HOLD.
+XENP   ENB   EN    VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XENN   ENB   EN    VSS   VSS   sky130_fd_pr__nfet_01v8    W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBKR   BOK   ENB   VSS   VSS   sky130_fd_pr__nfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBKL   BOK   HOLD  VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * HOLD = NAND(EN, BOK), HOLDB = NOT HOLD
 XHA1   HOLD  EN    VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHA2   HOLD  BOK   VDD   VDD   sky130_fd_pr__pfet_01v8    W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

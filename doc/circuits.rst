@@ -84,7 +84,9 @@ main OTA's offset 1/16.
 
 While EN is low or the bias has not started, the block is held: VN at VREF,
 every stack gate at VDD, PG and the pass-gate preset at VDD, PB at IBC. The
-bias detector releases the hold once nbias pulls IBC down. At release the
+bias detector releases the hold once nbias pulls IBC down; its output BOK
+is cleared while EN is low and latched at release, so the hold shuts or
+opens in one step (doc/notes cgen-hold-oscillation). At release the
 pass-gate preset (a diode of four pass widths at a copy of I_R) carries PG
 through C_C to within ~10 mV of its working point.
 

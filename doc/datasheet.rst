@@ -784,5 +784,5 @@ the cell that ``make layout`` builds.
 .. figure:: cgen_layout.png
 
    Figure 5. The drawn cgen: the stack row with its dummies, the follower
-   arrays and the MIM capacitors. The cell of 083413e measures 932.0 by
-   300.42 um (bounding box of its GDS).
+   arrays and the MIM capacitors. The cell with BOK's reset and latch
+   measures 932.0 by 301.02 um (bounding box of its GDS).

@@ -353,3 +353,10 @@ and in the README's table of results, not here.
      - Built: twelve off hold-switch copies on VR, worst TC 76 ppm/C
        (doc/notes cgen-hold-switch-leak).
      - bench cgen_dc: rows vd1_tc, vd1_tc_supply.
+   * - X2
+     - serious
+     - At ff_hot the hold ran a 10 MHz relaxation ~40 us after EN: BOK,
+       undefined while EN was low, crossed the NAND's threshold slowly.
+     - Built: BOK cleared while EN is low, latched at release (doc/notes
+       cgen-hold-oscillation).
+     - bench startup; convert.

@@ -517,6 +517,7 @@ set fds [mos_cell $nf8 $fd_w $fd_l 1]
 set bk1 [mos_cell $pf8 $bk1_w $bk1_l 1]
 set gp  [mos_cell $pf8 $gate_w $gate_l 1]
 set gn  [mos_cell $nf8 $gate_w $gate_l 1]
+set rs  [mos_cell $nf8 $sw_w $sw_l 1]
 set logic_items [list [list mos $fds {FD HOLDB VSS VSS}] [list mos $hn {VN HOLD VREF VSS}] \
     [list mos $sw {PB HOLDB IBC VDD}] [list mos $sw {PG HOLDB VDD VDD}] [list mos $sw {PREP HOLDB VDD VDD}]]
 for {set k 2} {$k <= $levels} {incr k} { lappend logic_items [list mos $sw [list G$k HOLDB VDD VDD]] }
@@ -526,6 +527,9 @@ lappend logic_items [list mos $bk1 {BOK IBC VDD VDD}] [list mos $nb {BOK NB VSS 
     [list mos $gp {HOLD EN VDD VDD}] [list mos $gp {HOLD BOK VDD VDD}] \
     [list mos $gn {HOLD EN HA VSS}]  [list mos $gn {HA BOK VSS VSS}] \
     [list mos $gp {HOLDB HOLD VDD VDD}] [list mos $gn {HOLDB HOLD VSS VSS}]
+# BOK's reset from EN and its latch.
+lappend logic_items [list mos $gp {ENB EN VDD VDD}] [list mos $gn {ENB EN VSS VSS}] \
+    [list mos $rs {BOK ENB VSS VSS}] [list mos $sw {BOK HOLD VDD VDD}]
 
 # MIM capacitors, top plate first.
 set mims [list [list [mim_cell $cc_side] PREP PG] [list [mim_cell $cpb_side] PB IBC] [list [mim_cell $cbk_side] BOK VSS]]
