@@ -46,9 +46,9 @@ the DC sweep now lands outside the working state on tt seed 23, ss_cold
 seeds 5 and 15 and ff_hot seed 25, whose start-up transients do not settle
 within the bench's 3 ms, and no longer on ss_cold seeds 21 and 28. The
 same transients on the cell of ba435e1 (its CI run's decks, development
-reruns) end in the same states on ss_cold seeds 5 and 15 and tt seed 23,
-so these seeds' start-up was already short of the bench's 3 ms; the latch
-adds DC solutions with BOK high, on which the sweep can land.
+reruns) end in the same states on all four, so these seeds' start-up was
+already short of the bench's 3 ms; the latch adds DC solutions with BOK
+high, on which the sweep can land.
 
 **Left.** At release VN still falls to about -0.43 V and recovers over
 milliseconds with PG: that is the release itself (design review R30), not
