@@ -223,9 +223,10 @@ and is in the open items list with its reason.
 The current generator's rows come from the DC sweep of nbias and cgen
 (bench cgen_dc), its AC loop bench (cgen_loop) and its start-up transient
 (startup). The rows of the DC sweep and the loops come from development
-runs of benches cgen_dc (with its 30 mismatch seeds) and cgen_loop on
-083413e, whose cgen carries twelve off copies of the hold switch on VR that
-the named run's did not.
+runs of benches cgen_dc (with its 30 mismatch seeds), cgen_loop and
+startup on the cell with BOK's reset and latch (e058b66), whose cgen also
+carries twelve off copies of the hold switch on VR; the named run's had
+neither.
 
 .. list-table::
    :header-rows: 1
@@ -247,16 +248,16 @@ the named run's did not.
      - met
    * - VD1 over 30 mismatch seeds, every corner
      - 7 to 9
-     - No figure. 10 of 90 seeds refused as not started (8 and 18 at
-       every corner, ss_cold 14, 21, 25, 28). The other 80 printed 7.61113
-       (ss_cold seed 24) to 8.27019 (ff_hot seed 17).
+     - No figure. 12 of 90 seeds refused as not started (8 and 18 at
+       every corner, tt 23, ss_cold 5, 14, 15, 25, ff_hot 25). The other
+       78 printed 7.63345 (ss_cold seed 27) to 8.26693 (ff_hot seed 17).
      - mV
      - ss_cold
      - cgen ext., nbias sch.
      - not met
    * - Temperature coefficient of VD1, 0 to 70 C, box method
      - at most 150
-     - 67.1829 (tt 20.967, ff_hot 9.4061)
+     - 67.193 (tt 20.9612, ff_hot 9.40583)
      - ppm/C
      - ss_cold
      - cgen ext., nbias sch.
@@ -264,22 +265,22 @@ the named run's did not.
    * - Temperature coefficient of VD1 at 1.62 and 1.98 V on each corner's
        process
      - at most 150
-     - 75.9719 at 1.98 V (1.62 V 67.1829; tt at most 24.429, ff at most
-       12.364)
+     - 75.9733 at 1.98 V (1.62 V 67.193; tt at most 24.432, ff at most
+       12.3643)
      - ppm/C
      - ss
      - cgen ext., nbias sch.
      - met
    * - I2/I1 error after a line through the 10 and 60 C points
      - -2 to 2
-     - 0.279483 at 70 C (all values -0.15863 to 0.27948)
+     - 0.279451 at 70 C (all values -0.158594 to 0.279451)
      - C
      - ff_hot
      - cgen ext., nbias sch.
      - met
    * - Phase margin of the drain-voltage regulation loop
      - at least 45
-     - 64.7153 at 1156.46 Hz (servo loop 92.9512)
+     - 64.7082 at 1156.46 Hz (servo loop 92.9497)
      - deg
      - tt
      - cgen ext., nbias sch.
@@ -541,10 +542,10 @@ through the counting window, so its f1, f2, I2/I1 and code stand far from
 the DC curve of Figure 1.
 
 Over the mismatch seeds, which the specification judges on VD1 alone,
-every seed that started stays within 0.92 C of error after calibration
-(ff_hot seed 25) in the development run of section 5.1, and three of the
-80 exceed 150 ppm/C of VD1 temperature coefficient (ss_cold seeds 3, 24 and
-6, at 196.1, 165.0 and 163.1). The DC bench refuses a point with I1 below 1 nA
+every seed that started stays within 1.013 C of error after calibration
+(ff_hot seed 3) in the development run of section 5.1, and three of the 78
+exceed 150 ppm/C of VD1 temperature coefficient (ss_cold seeds 3, 28 and
+27, at 191.7, 161.0 and 151.4). The DC bench refuses a point with I1 below 1 nA
 or a stack that has not started. Seeds 8 and 18 hold nbias in a
 low-current state at every corner, and from a supply ramp seed 8 does not
 start at all. nbias's start-up over mismatch is an open item. The open

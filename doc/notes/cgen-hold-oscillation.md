@@ -41,14 +41,18 @@ every corner in one of its two cases. The start-up transients of the
 mismatch seeds that do not start take 20-53 s each against 5-30 minutes,
 and cgen_dc 26 CPU minutes in all against 141.
 
-Over mismatch, 78 of 90 seeds start (VD1 7.633 to 8.267 mV) against 80:
-the DC sweep now lands outside the working state on tt seed 23, ss_cold
-seeds 5 and 15 and ff_hot seed 25, whose start-up transients do not settle
-within the bench's 3 ms, and no longer on ss_cold seeds 21 and 28. The
-same transients on the cell of ba435e1 (its CI run's decks, development
-reruns) end in the same states on all four, so these seeds' start-up was
-already short of the bench's 3 ms; the latch adds DC solutions with BOK
-high, on which the sweep can land.
+Over mismatch, 78 of 90 seeds start (VD1 7.633 to 8.267 mV) against 80.
+The four devices change the order of cgen's extracted devices, so each seed
+now draws cgen's mismatch afresh (nbias's draws come first in the deck and
+are unchanged): VD1 of tt seed 1 moved from 7.912 to 7.889 mV. Seeds 8 and
+18, nbias's low-current state, are refused at every corner as before; the
+DC sweep lands outside the working state on tt seed 23, ss_cold seeds 5,
+14, 15 and 25 and ff_hot seed 25, whose start-up transients do not settle
+within the bench's 3 ms. On the cell of ba435e1, whose sweeps had landed in
+the working state on those seed numbers, start-up transients forced at the
+same temperatures (its CI run's decks, development reruns) end in the same
+kind of state on all four seeds tried (ss_cold 5 and 15, tt 23, ff_hot 25:
+I1 0.44-4.7 nA), so the bench's 3 ms start-up is short of them there too.
 
 **Left.** At release VN still falls to about -0.43 V and recovers over
 milliseconds with PG: that is the release itself (design review R30), not
