@@ -87,10 +87,12 @@ that run and gave no figure, so row model_agreement stays open.
 The cells are those of 6bbd878, whose CI run passed (SIGNOFF OPEN for
 celsius, PASS for cgen), but for twelve off copies of the hold switch on
 cgen's VR (083413e), which give the servo's replica the same leak from VDD
-as the upper gates (doc/notes cgen-hold-switch-leak). Since 6bbd878 the
-convert bench's clock loads and the model have changed too. The CI run of
-ba435e1 (`.ci/run` on a clean clone, 8 cores, 112 minutes, exit 0, SIGNOFF
-OPEN for celsius and PASS for cgen) gives the table below.
+as the upper gates (doc/notes cgen-hold-switch-leak), and for BOK's reset
+and latch (e058b66), which end a 10 MHz relaxation of the hold after EN
+(doc/notes cgen-hold-oscillation). Since 6bbd878 the convert bench's clock
+loads and the model have changed too. The CI run of ba435e1 (`.ci/run` on a
+clean clone, 8 cores, 112 minutes, exit 0, SIGNOFF OPEN for celsius and PASS
+for cgen), on the cell before the latch, gives the table below.
 
 ## Results
 
