@@ -7,7 +7,7 @@ drain voltage of 8 mV (the foot of a 16-high stack whose top is regulated to
 VREF, so the regulator's offset reaches the sensing device divided by 16),
 and I2 through an identical NMOS at the same gate drive above 3 UT. I2/I1 ~
 UT/VD1 + 0.5 rises linearly with temperature: 3.36 to 3.89 over 0 to 70 C at
-tt on the extracted cgen (bench cgen_dc, CI run of ba435e1). Each current
+tt on the extracted cgen (bench cgen_dc, CI run of bafa0cc). Each current
 drives a frequency-locked loop; the logic counts f2 over 2^W periods of f1,
 so the code is 2^W x I2/I1. Supply 1.62 to 1.98 V; VREF (128 mV) and the
 clock come from the SoC.
@@ -90,13 +90,13 @@ cgen's VR (083413e), which give the servo's replica the same leak from VDD
 as the upper gates (doc/notes cgen-hold-switch-leak), and for BOK's reset
 and latch (e058b66), which end a 10 MHz relaxation of the hold after EN
 (doc/notes cgen-hold-oscillation). Since 6bbd878 the convert bench's clock
-loads and the model have changed too. The CI run of ba435e1 (`.ci/run` on a
-clean clone, 8 cores, 112 minutes, exit 0, SIGNOFF OPEN for celsius and PASS
-for cgen), on the cell before the latch, gives the table below.
+loads and the model have changed too. The CI run of bafa0cc (`.ci/run` on a
+clean clone, 8 cores, 87 minutes, exit 0, SIGNOFF OPEN for celsius and PASS
+for cgen) gives the table below.
 
 ## Results
 
-The figures below are from the CI run of ba435e1 (`.ci/run` on a clean
+The figures below are from the CI run of bafa0cc (`.ci/run` on a clean
 clone, 8 cores, SIGNOFF OPEN) unless a row says otherwise. cgen is the
 extracted cell (Magic, capacitance only) in every row on it; nbias, famp,
 scr, vco and the logic's clock-pin cells are schematics. The table follows
@@ -108,22 +108,22 @@ and C; ff_hot: ff, 1.98 V, 70 C, low R and C).
 | Row | Limit | Worst | Unit | Where | Status | cgen |
 |---|---|---|---|---|---|---|
 | VD1 at the corner | 7 to 9 | 7.8833 (7.8833 to 7.9205) | mV | ss_cold | met | extracted |
-| VD1 over 30 mismatch seeds, every corner | 7 to 9 | no figure: 10 of 90 runs refused as not started (seeds 8 and 18 at every corner, ss_cold 14, 21, 25, 28); the other 80 within 7.611 to 8.270 | mV | | missed | extracted |
-| TC of VD1, 0 to 70 C | at most 150 | 67.18 (tt 20.97, ff_hot 9.41) | ppm/C | ss_cold | met | extracted |
+| VD1 over 30 mismatch seeds, every corner | 7 to 9 | no figure: 12 of 90 runs refused as not started (seeds 8 and 18 at every corner, tt 23, ss_cold 5, 14, 15, 25, ff_hot 25); the other 78 within 7.633 to 8.267 | mV | | missed | extracted |
+| TC of VD1, 0 to 70 C | at most 150 | 67.19 (tt 20.96, ff_hot 9.41) | ppm/C | ss_cold | met | extracted |
 | TC of VD1 at 1.62 and 1.98 V, each corner's process (row vd1_tc_supply) | at most 150 | 75.97 | ppm/C | ss, 1.98 V | met | extracted |
 | I2/I1 error after a line through 10 and 60 C | -2 to 2 | +0.279 (-0.159 to +0.279) | C | ff_hot | met | extracted |
-| Phase margin of cgen's loops (regulation, servo) | at least 45 | 64.72 | deg | tt | met | extracted |
-| Start-up from the supply ramp and from EN | at most 1 | I1 settled 7.5 ms after EN (tt 4.7, ff_hot 3.9; development runs of the EN case to 8 ms) | ms | ss_cold | missed at every corner | extracted |
-| Lock of both loops after EN | at most 2 | loop 1 not locked (loop 2 at 1.27, 1.77 and 0.88 ms) | ms | every corner | missed | extracted |
-| Code against 64 x I2/I1, tt | -2 to 2 | +1.247 (code 224 against 222.75) | counts | tt | met | extracted |
-| Code against 64 x I2/I1, every corner | -2 to 2 | -14.38 (code 115 against 129.38; ff_hot +0.97) | counts | ss_cold | missed | extracted |
-| Tester's count against the code | -1 to 1 | -3 (tt -1, ff_hot 0) | LSB | ss_cold | missed | extracted |
-| Power, tt | at most 350 | 284.92 (242.20 transistors + 42.72 logic) | nW | tt | met | extracted |
-| Line sensitivity, tt | at most 2 | refused: loops not settled by 4.05 ms (f2/f1 drifting by 74.8 and 85.4 C/V) | C/V | tt | missed | extracted |
+| Phase margin of cgen's loops (regulation, servo) | at least 45 | 64.71 | deg | tt | met | extracted |
+| Start-up from the supply ramp and from EN | at most 1 | I1 settled 7.5 ms after EN (tt 4.7, ff_hot 3.9; development runs of the EN case to 8 ms on 0993bf7) | ms | ss_cold | missed at every corner | extracted |
+| Lock of both loops after EN | at most 2 | loop 1 not locked (loop 2 at 1.27, 1.84 and 0.89 ms) | ms | every corner | missed | extracted |
+| Code against 64 x I2/I1, tt | -2 to 2 | +0.706 (code 223 against 222.29) | counts | tt | met | extracted |
+| Code against 64 x I2/I1, every corner | -2 to 2 | -12.96 (code 116 against 128.96; ff_hot +1.37) | counts | ss_cold | missed | extracted |
+| Tester's count against the code | -1 to 1 | -4 (tt 0, ff_hot 0) | LSB | ss_cold | missed | extracted |
+| Power, tt | at most 350 | 284.90 (242.27 transistors + 42.63 logic) | nW | tt | met | extracted |
+| Line sensitivity, tt | at most 2 | refused: loops not settled by 4.05 ms (f2/f1 drifting by 166 and 184 C/V) | C/V | tt | missed | extracted |
 | Phase margin of each FLL (block figures) | at least 45 | 54.74 | deg | ss_cold | met | not used |
-| Model against transistors on f2/f1 | -0.3 to 0.3 | -0.080 at ss_cold; tt -0.059 in a development run of bench model alone on 083413e; in the CI run the core passed its 840 s CPU bound at tt and ff_hot | % | ss_cold | missed | extracted |
-| Resolution, 2^11 periods, model (stretch) | at most 100 | 176.98 at ss_cold (an estimate from .noise; tt 180.4 in the development run; ff_hot refused with the core) | mK | ss_cold | missed | extracted |
-| Error after calibration, model (stretch) | -1 to 1 | -0.127 to +0.127 at ss_cold (tt -0.065 to +0.065 in the development run) | C | ss_cold | met at ss_cold and tt (ff_hot refused) | extracted |
+| Model against transistors on f2/f1 | -0.3 to 0.3 | -0.086 at ss_cold, -0.054 at tt; at ff_hot the core passed its 840 s CPU bound | % | ss_cold | missed | extracted |
+| Resolution, 2^11 periods, model (stretch) | at most 100 | 180.4 at tt, 177.0 at ss_cold (an estimate from .noise; ff_hot refused with the core) | mK | tt | missed | extracted |
+| Error after calibration, model (stretch) | -1 to 1 | -0.127 to +0.127 at ss_cold, -0.065 to +0.065 at tt | C | ss_cold | met at ss_cold and tt (ff_hot refused) | extracted |
 | Logic bench: failed checks / checks made | 0 / at least 100 | 0 / 686 | checks | | met | not used |
 | Outputs unknown after reset | 0 | 0 | outputs | | met | not used |
 | Route violations after the stock flow's router | 0 | 0 | violations | | met | not used |
@@ -131,20 +131,22 @@ and C; ff_hot: ff, 1.98 V, 70 C, low R and C).
 | Setup / hold slack, slow Liberty (ss, -40 C, 1.60 V) | at least 0 | 996.41 / 0.5966 | ns | | met | not used |
 | Setup / hold slack, fast Liberty (ff, -40 C, 1.95 V) | at least 0 | 998.68 / 0.1855 | ns | | met | not used |
 
-The conversion at ss_cold ran to DONE: code 115 against 64 x I2/I1 = 129.4,
+The conversion at ss_cold ran to DONE: code 116 against 64 x I2/I1 = 129.0,
 f1 31.2 kHz and f2 59.0 kHz with I1 still falling towards its settled value,
-loop 2 locked at 1.77 ms, power 207.5 nW. At tt: f1 21.36 kHz and f2 74.37
+loop 2 locked at 1.84 ms, power 207.7 nW. At tt: f1 21.43 kHz and f2 74.37
 kHz, loop 2 locked at 1.27 ms while loop 1 never stayed within 0.1 % over 16
-periods. At ff_hot: code 255 against 254.03, the tester's count equal to the
-code, loop 2 locked at 0.88 ms, 1082 nW (not a row: power is judged at tt).
+periods. At ff_hot: code 255 against 253.63, the tester's count equal to the
+code, loop 2 locked at 0.89 ms, 1083 nW (not a row: power is judged at tt).
 The start-up of the drawn cell is the open problem behind lock, code,
 tester_count and line: the servo runs each lvt follower at 39 pA at ss_cold
 and 2.2 nA at ff_hot, and the gates' nodes settle in ~1 ms at ss_cold
 (doc/notes/cgen-follower-current.md). The refused mismatch seeds are
 start-up failures: nbias in a low-current state on seeds 8 and 18
-(doc/notes/nbias-mismatch-low-state.md), and on ss_cold seeds 14, 21, 25 and
-28 a DC point at 0 C outside the working state whose start-up transient has
-not settled within the bench's 3 ms.
+(doc/notes/nbias-mismatch-low-state.md), and on the other six a DC point
+outside the working state whose start-up transient has not settled within
+the bench's 3 ms. The latch's devices reorder cgen's extracted devices, so
+each seed draws cgen's mismatch afresh against ba435e1's run (doc/notes
+cgen-hold-oscillation).
 
 Both rings' duty over 30 mismatch seeds at tt (`make duty`, schematic vco,
 development run): sigma 0.98 % (ring 1) and 0.49 % (ring 2), moving f2/f1 by
@@ -171,7 +173,7 @@ takes from the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys,
 
 ## CPU time of the benches
 
-Wall time of each run in the CI run of ba435e1 on 8 cores, with up to ten
+Wall time of each run in the CI run of bafa0cc on 8 cores, with up to ten
 runs at once (each ngspice run is single-threaded; from the run folders'
 file times), cgen extracted. The convert runs' CPU time is ngspice's own
 transient time.
@@ -179,30 +181,30 @@ transient time.
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | cgen_dc, nominal, and at 1.62 and 1.98 V | under 1 min | under 1 min | under 1 min |
-| cgen_dc, 30 mismatch samples | most under 1 min; seeds 8 and 18 13-23 min | most under 1 min; seeds 8, 14, 18, 21, 25 and 28 1-10 min | most under 1 min; seeds 8 and 18 28-29 min |
+| cgen_dc, 30 mismatch samples | under 1 min each | under 1 min each | under 1 min each |
 | cgen_loop | under 1 min | under 1 min | under 1 min |
-| startup | 9.2 min | 3.7 min | 17.6 min |
-| fll_loop (schematics only) | 5.1 min | 3.9 min | 1.5 min |
-| model (blocks and the core at lock) | 17.9 min (core stopped at its CPU bound) | 15.5 min | 17.0 min (core stopped at its CPU bound) |
-| convert | 79.5 CPU min | 58.4 CPU min | 96.3 CPU min |
-| line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | 54.8 min | | |
-| flow (no corner) | 2.9 min | | |
+| startup | 2.5 min | 1.5 min | 1.5 min |
+| fll_loop (schematics only) | 4.6 min | 3.3 min | 1.5 min |
+| model (blocks and the core at lock) | 16.2 min | 14.0 min | 16.7 min (core stopped at its CPU bound) |
+| convert | 68.6 CPU min | 50.9 CPU min | 82.2 CPU min |
+| line (tt only: three runs side by side, 1.62 V, 1.98 V, calibration) | 44.8 min | | |
+| flow (no corner) | 2.8 min | | |
 | logic, reset (no corner) | under 1 min | | |
 
-`.ci/run` took 112 minutes, against 103.3 for a9d5530. The conversions took
-16, 21 and 11 % more CPU time than in that run (68.3, 48.2 and 86.7 CPU
-minutes), and the model's transistor core at tt passed its 840 s CPU bound
-at 0.937 of its 0.95 ms. The cell change does not seem to account for it:
-the conversion at tt on the same cells took 68.8 CPU minutes in a
-development run on 083413e, beside four to six other ngspice runs on the
-same 8 cores, so the CI run met a slower or busier machine. The ff_hot
-conversion set the run's length. The convert bench's time-out of 120 minutes
-is a backstop against a hung run rather than a budget: a run that stops
-there gives no figure at all. CI aims at 30 minutes (45 at most): the
-whole-circuit runs' cost is the open item `ci-time` in `signoff/pending`
-(doc/notes/convert-cpu-trials.md), and with 112 minutes against CI's limit
-of 120 a CI run can now fail on time alone. `make convert` alone takes about
-an hour.
+`.ci/run` took 87 minutes, against 112 for ba435e1, and about 380 CPU
+minutes of runs against about 560. Two changes made the cut. The hold's
+relaxation after EN (doc/notes cgen-hold-oscillation) had taken ~11 % of
+the ff_hot conversion's time points and most of the start-up transients'
+time; and bench cgen_dc now stops a sweep's start-up transients at the
+first refused temperature, where the seeds that do not start had run up to
+eight 3 ms transients each (5-30 minutes a run). The ff_hot conversion, which
+started 5 minutes into the run, still sets its length. The convert bench's
+time-out of 120 minutes is a backstop against a hung run rather than a
+budget: a run that stops there gives no figure at all. CI aims at 30
+minutes (45 at most) and 200 CPU minutes: the whole-circuit runs' cost is
+the open item `ci-time` in `signoff/pending`
+(doc/notes/convert-cpu-trials.md); a machine of 2 cores cannot finish the
+run within CI's 120 minutes. `make convert` alone takes about an hour.
 
 ## Documents
 
