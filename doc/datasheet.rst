@@ -223,10 +223,10 @@ and is in the open items list with its reason.
 The current generator's rows come from the DC sweep of nbias and cgen
 (bench cgen_dc), its AC loop bench (cgen_loop) and its start-up transient
 (startup). The rows of the DC sweep and the loops come from development
-runs of benches cgen_dc (with its 30 mismatch seeds), cgen_loop and
-startup on the cell with BOK's reset and latch (e058b66), whose cgen also
-carries twelve off copies of the hold switch on VR; the named run's had
-neither.
+runs of benches cgen_dc (with its 30 mismatch seeds) and cgen_loop on the
+cell with BOK's reset and latch (e058b66), whose cgen also carries twelve
+off copies of the hold switch on VR; the named run's had neither. The CI
+run of bafa0cc gave the same figures.
 
 .. list-table::
    :header-rows: 1
